@@ -1,0 +1,48 @@
+PYTHON ?= python3
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/bias_gen.spice \
+	cells/out_xfmr.spice cells/burstamp_analog.spice
+CONFIG = signoff/burstamp.toml
+
+.PHONY: all rtl synth probes test pytest signoff typical x2-sweep clean
+
+all: rtl synth probes
+
+rtl: build/rtl/wake_seq.vvp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+synth: build/synth/wake_seq_cells.spice
+
+build/synth/wake_seq.v: rtl/wake_seq.sv synth/wake_seq.tcl
+	mkdir -p build/synth
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -c synth/wake_seq.tcl
+
+build/synth/wake_seq_cells.spice: build/synth/wake_seq.v burstamp/gate_netlist.py
+	$(PYTHON) burstamp/gate_netlist.py $< $(KIT_CELLS) $@
+
+probes: build/gen/wake_probes.inc
+
+build/gen/wake_probes.inc: $(CELLS) burstamp/probes.py
+	mkdir -p build/gen
+	$(PYTHON) -m burstamp.probes $@ $(CELLS)
+
+test: all pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+typical: all
+	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) wake --corner tt
+
+x2-sweep: all
+	$(PYTHON) -m burstamp.x2sweep
+
+clean:
+	rm -rf build

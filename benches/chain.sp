@@ -1,0 +1,30 @@
+burstamp chain, whole macro transmitting at steady state
+.include cells/burstamp_analog.spice
+
+* separate supplies
+vvdd VDD 0 {vdd}
+vvddpa VDDPA 0 {vdd}
+
+* differential LO from 50 ohm sources, 0.4 V peak per side at the pins
+vlo_p lo_source_p 0 pulse(-0.8 0.8 0 50p 50p 154.918p 409.836p)
+vlo_n lo_source_n 0 pulse(0.8 -0.8 0 50p 50p 154.918p 409.836p)
+rlo_p lo_source_p LO_P 50
+rlo_n lo_source_n LO_N 50
+
+* static enables through kit buffers
+xenable_bias VDD 0 0 VDD VDD BIAS_EN sky130_fd_sc_hd__buf_2
+xenable_drive VDD 0 0 VDD VDD DRV_EN sky130_fd_sc_hd__buf_2
+xenable_switch VDD 0 0 VDD VDD SW_EN sky130_fd_sc_hd__buf_2
+
+xdut VDD VDDPA 0 LO_P LO_N RFOUT BIAS_EN DRV_EN SW_EN burstamp_analog
+rload RFOUT 0 50
+
+.save v(rfout) i(vvdd) i(vvddpa)
+.options method=gear
+.tran 1p 60n 0 2p
+
+.control
+run
+write chain.raw v(rfout) i(vvdd) i(vvddpa)
+.endc
+.end

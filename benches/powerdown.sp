@@ -1,0 +1,51 @@
+burstamp powerdown, macro and synthesised sequencer idle with CLK and LO running
+.include cells/burstamp_analog.spice
+.include build/synth/wake_seq_cells.spice
+.include benches/lo_hold_probes.inc
+.csparam supply = {vdd}
+
+* separate supplies
+vvdd VDD 0 {vdd}
+vvddpa VDDPA 0 {vdd}
+
+* differential LO from 50 ohm sources, 0.4 V peak per side at the pins
+vlo_p lo_source_p 0 pulse(-0.8 0.8 0 50p 50p 154.918p 409.836p)
+vlo_n lo_source_n 0 pulse(0.8 -0.8 0 50p 50p 154.918p 409.836p)
+rlo_p lo_source_p LO_P 50
+rlo_n lo_source_n LO_N 50
+
+* 64 MHz clock, reset released at 5 ns, EN low
+vclk clock_source 0 pulse(0 {vdd} 0 100p 100p 7.7125n 15.625n)
+rclk clock_source CLK 100
+vrst reset_source 0 pwl(0 0 5n 0 5.1n {vdd})
+rrst reset_source RST_N 100
+ven enable_source 0 0
+ren enable_source EN 100
+
+xsequencer CLK EN RST_N bias_sequencer drive_sequencer switch_sequencer READY VDD 0 wake_seq
+
+* these read 0 V in power-down, and lift the enables to VDD only for the running reference
+vforce_bias BIAS_EN bias_sequencer 0
+vforce_drive DRV_EN drive_sequencer 0
+vforce_switch SW_EN switch_sequencer 0
+
+xdut VDD VDDPA 0 LO_P LO_N RFOUT BIAS_EN DRV_EN SW_EN burstamp_analog
+rload RFOUT 0 50
+
+.save i(vvdd) i(vvddpa) v(bias_en) v(drv_en) v(sw_en)
+.options method=gear
+
+.control
+alter vforce_bias dc = $&supply
+alter vforce_drive dc = $&supply
+alter vforce_switch dc = $&supply
+tran 1p 30n 0 2p
+write running.raw
+reset
+alter vforce_bias dc = 0
+alter vforce_drive dc = 0
+alter vforce_switch dc = 0
+tran 1p 150n 0 5p
+write powerdown.raw
+.endc
+.end

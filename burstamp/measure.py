@@ -1,0 +1,312 @@
+"""Carrier power, efficiency, settling and stress figures from ngspice records.
+
+Records are binary ngspice raw files of one transient. Carrier figures are single-bin DFTs over a whole
+number of carrier cycles.
+"""
+
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from burstamp import probes
+
+F0 = 2.44e9
+SAMPLES_PER_CYCLE = 64
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Record:
+    names: list[str]
+    data: np.ndarray
+
+    @property
+    def time(self) -> np.ndarray:
+        return self.data[:, 0]
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        try:
+            return self.data[:, self.names.index(name)]
+        except ValueError:
+            raise MeasureError(f"vector {name} is not in the record (it holds {', '.join(self.names)})") from None
+
+
+def read_raw(path) -> Record:
+    """Binary ngspice raw file of one real transient plot."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such record")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path}: not a binary raw file")
+    header = blob[:marker].decode("ascii", "replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit():
+                raise MeasureError(f"{path}: unreadable variable line '{line}'")
+            names.append(parts[1].lower())
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags", "") != "real":
+        raise MeasureError(f"{path}: only real plots are read (flags '{fields.get('Flags')}')")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path}: header lacks the variable or point count") from None
+    if count != len(names) or not names or names[0] != "time":
+        raise MeasureError(f"{path}: header names {len(names)} variables where it counts {count}")
+    payload = blob[marker + len(b"Binary:\n"):]
+    if len(payload) != 8 * count * points:
+        raise MeasureError(f"{path}: {len(payload)} bytes of data where the header needs {8 * count * points}; "
+                           "the record is truncated")
+    data = np.frombuffer(payload, dtype="<f8").reshape(points, count)
+    if points < 2 or not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: the record holds a NaN, an infinite value or too few points")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path}: time does not increase")
+    return Record(names, data)
+
+
+def _window(time, start, stop):
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.4g} s to {stop:.4g} s")
+    if start < time[0] - 1e-15 or stop > time[-1] + 1e-15:
+        raise MeasureError(f"window {start:.4g} s to {stop:.4g} s lies outside the record "
+                           f"({time[0]:.4g} s to {time[-1]:.4g} s); the record is too short")
+
+
+def harmonic(time, value, stop, cycles, order=1, f0=F0) -> complex:
+    """Phasor of harmonic `order` over `cycles` whole carrier cycles that end at `stop`."""
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("the window must hold a whole number of cycles")
+    start = stop - cycles / f0
+    _window(time, start, stop)
+    grid = np.linspace(start, stop, int(cycles) * SAMPLES_PER_CYCLE, endpoint=False)
+    sampled = np.interp(grid, time, value)
+    basis = np.exp(-2j * math.pi * order * f0 * (grid - start))
+    return 2 * np.mean(sampled * basis)
+
+
+def carrier_dbm(time, value, stop, cycles, load=50.0, f0=F0) -> float:
+    amplitude = abs(harmonic(time, value, stop, cycles, 1, f0))
+    power = amplitude ** 2 / (2 * load)
+    if power <= 0:
+        raise MeasureError("no carrier in the window")
+    return 10 * math.log10(power / 1e-3)
+
+
+def harmonic_dbc(time, value, stop, cycles, order=2, f0=F0) -> float:
+    fundamental = abs(harmonic(time, value, stop, cycles, 1, f0))
+    overtone = abs(harmonic(time, value, stop, cycles, order, f0))
+    if fundamental == 0:
+        raise MeasureError("no carrier in the window")
+    return 20 * math.log10(max(overtone, 1e-30) / fundamental)
+
+
+def mean_power(time, voltage, current, stop, cycles, f0=F0) -> float:
+    """Mean of voltage times current over whole cycles ending at `stop`, with the sign as given."""
+    start = stop - cycles / f0
+    _window(time, start, stop)
+    grid = np.linspace(start, stop, int(cycles) * SAMPLES_PER_CYCLE + 1)
+    product = np.interp(grid, time, voltage) * np.interp(grid, time, current)
+    return float(np.trapezoid(product, grid) / (stop - start))
+
+
+def crossing(time, value, level, direction, after=None) -> float:
+    """First time after `after` at which `value` crosses `level` going 'rise' or 'fall'."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"unknown direction {direction}")
+    above = value > level
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    for index in edges:
+        rising = above[index + 1]
+        if rising != (direction == "rise"):
+            continue
+        t0, t1 = time[index], time[index + 1]
+        v0, v1 = value[index], value[index + 1]
+        moment = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+        if after is None or moment > after:
+            return float(moment)
+    raise MeasureError(f"no {direction} through {level:.4g} in the record")
+
+
+@dataclass
+class Settling:
+    enable_rise: float
+    enable_fall: float
+    final_dbm: float
+    settle_s: float
+
+
+def settling(time, output, enable, vdd, final_cycles=20, tolerance_db=1.0, load=50.0, f0=F0) -> Settling:
+    """Settling of the carrier envelope from the enable's rise to within tolerance of the final value.
+
+    The final value is taken over whole cycles that end at the enable's fall. The envelope is the carrier
+    amplitude of each whole cycle from the rise; the settling time runs to the end of the last cycle before
+    the final window whose envelope lies outside the tolerance.
+    """
+    rise = crossing(time, enable, vdd / 2, "rise")
+    fall = crossing(time, enable, vdd / 2, "fall", after=rise)
+    final_dbm = carrier_dbm(time, output, fall, final_cycles, load, f0)
+    final_amplitude = abs(harmonic(time, output, fall, final_cycles, 1, f0))
+    window_start = fall - final_cycles / f0
+    whole = int(math.floor((window_start - rise) * f0 + 1e-9))
+    if whole < 1:
+        raise MeasureError("the enable is not high long enough for a settling search before the final window")
+    low = 10 ** (-tolerance_db / 20)
+    high = 10 ** (tolerance_db / 20)
+    last_outside = None
+    for cycle in range(whole):
+        stop = rise + (cycle + 1) / f0
+        ratio = abs(harmonic(time, output, stop, 1, 1, f0)) / final_amplitude
+        if ratio < low or ratio > high:
+            last_outside = stop
+    settle = 0.0 if last_outside is None else last_outside - rise
+    return Settling(rise, fall, final_dbm, settle)
+
+
+def largest_difference(time, traces: dict[str, np.ndarray], pairs) -> tuple[float, str]:
+    """Largest |v(a) - v(b)| over the record among (label, a, b) pairs, with the worst label."""
+    worst, label = -math.inf, None
+    for name, first, second in pairs:
+        value = float(np.max(np.abs(traces[first] - traces[second])))
+        if value > worst:
+            worst, label = value, name
+    if label is None:
+        raise MeasureError("no terminal pairs to check")
+    return worst, label
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def run_dir() -> Path:
+    try:
+        return Path(os.environ["SIGNOFF_DIR"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_DIR is not set; run this from a signoff bench") from None
+
+
+def supply_vdd() -> float:
+    try:
+        return float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError):
+        raise MeasureError("SIGNOFF_VDD is not set to a number") from None
+
+
+CHAIN_CYCLES = 20
+
+
+def chain():
+    record = read_raw(run_dir() / "chain.raw")
+    time = record.time
+    stop = time[-1]
+    vdd = supply_vdd()
+    pout_dbm = carrier_dbm(time, record["v(rfout)"], stop, CHAIN_CYCLES)
+    h2_dbc = harmonic_dbc(time, record["v(rfout)"], stop, CHAIN_CYCLES)
+    # source currents flow into the positive node, so a supplying source reads negative
+    drain_w = -mean_power(time, np.full_like(time, vdd), record["i(vvddpa)"], stop, CHAIN_CYCLES)
+    core_w = -mean_power(time, np.full_like(time, vdd), record["i(vvdd)"], stop, CHAIN_CYCLES)
+    if drain_w <= 0:
+        raise MeasureError(f"the drain supply delivers no power ({drain_w:.3g} W)")
+    pout_w = 1e-3 * 10 ** (pout_dbm / 10)
+    figure("pout_dbm", pout_dbm)
+    figure("drain_eff_pct", 100 * pout_w / drain_w)
+    figure("supply_mw", 1e3 * (drain_w + core_w))
+    figure("drain_mw", 1e3 * drain_w)
+    figure("core_mw", 1e3 * core_w)
+    figure("h2_dbc", h2_dbc)
+
+
+WAKE_FINAL_CYCLES = 20
+
+
+def simulated_devices():
+    try:
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    except KeyError:
+        raise MeasureError("SIGNOFF_NETLIST is not set; run this from a signoff bench") from None
+    try:
+        return probes.flatten(probes.read_subckts([netlist, Path("cells/burstamp_analog.spice")]))
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"cannot list the devices of the simulated netlist: {error}") from None
+
+
+def node_trace(record, net):
+    if net == "0":
+        return np.zeros_like(record.time)
+    return record[f"v({net})"]
+
+
+def wake():
+    record = read_raw(run_dir() / "wake.raw")
+    time = record.time
+    vdd = supply_vdd()
+    result = settling(time, record["v(rfout)"], record["v(en)"], vdd, WAKE_FINAL_CYCLES)
+
+    devices = simulated_devices()
+    nets = {net for device in devices for net in device.nets.values()}
+    traces = {net: node_trace(record, net) for net in nets}
+    nfets = [device for device in devices if device.model == probes.NFET]
+    nfet_pairs = [pair for device in nfets for pair in probes.terminal_pairs(device)]
+    nfet_max, nfet_worst = largest_difference(time, traces, nfet_pairs)
+    stack = probes.cascodes(devices)
+    vds_max, vds_worst = largest_difference(
+        time, traces, [(f"{device.name} d-s", device.nets["d"], device.nets["s"]) for device in stack])
+    vgs_max, vgs_worst = largest_difference(
+        time, traces, [(f"{device.name} g-s", device.nets["g"], device.nets["s"]) for device in stack])
+
+    # switch gates until SW_EN reaches half the supply
+    switch_on = crossing(time, record["v(sw_en)"], vdd / 2, "rise")
+    sources = {device.nets["s"] for device in stack}
+    gates = sorted({device.nets["g"] for device in nfets if device.nets["d"] in sources})
+    if not gates:
+        raise MeasureError("no nfet_01v8 switch found under the cascodes")
+    early = time < switch_on
+    gate_early = max(float(np.max(traces[gate][early])) for gate in gates)
+
+    print(f"worst nfet_01v8 pair: {nfet_worst} ({len(nfets)} devices checked)")
+    print(f"worst cascode pairs: {vds_worst}, {vgs_worst}")
+    print(f"switch gates checked before SW_EN: {', '.join(gates)}")
+    figure("settle_ns", 1e9 * result.settle_s)
+    figure("final_dbm", result.final_dbm)
+    figure("nfet_max_v", nfet_max)
+    figure("cascode_vds_max_v", vds_max)
+    figure("cascode_vgs_max_v", vgs_max)
+    figure("gate_before_switch_v", gate_early)
+    figure("switch_on_ns", 1e9 * (switch_on - result.enable_rise))
+
+
+BENCHES = {"chain": chain, "wake": wake}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        raise SystemExit(f"usage: python3 -m burstamp.measure {{{','.join(BENCHES)}}}")
+    try:
+        BENCHES[argv[0]]()
+    except MeasureError as error:
+        print(f"measure error: {error}", file=sys.stderr)
+        raise SystemExit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,35 @@
+* out_xfmr: 2:1 output transformer, centre-tap coil and their kit capacitors
+* The coils are a lumped model placed outside the drawn core. Every series resistor sets Q = 10 at the
+* frequency at which that coil works, and also carries the DC drain current.
+.subckt out_xfmr DRAIN_P DRAIN_N RFOUT VDDPA VSS lct=0.52n
+.param w0 = {2*pi*2.44e9}
+.param kab = 0.6
+.param lprim = 13n
+.param lhalf = {lprim/(2*(1+kab))}
+.param lsec = {lprim/4}
+
+* primary halves, Q = 10 for the whole differential primary
+lhalf_p DRAIN_P tap_p {lhalf}
+rhalf_p tap_p CT {w0*lhalf*(1+kab)/10}
+lhalf_n CT tap_n {lhalf}
+rhalf_n tap_n DRAIN_N {w0*lhalf*(1+kab)/10}
+khalves lhalf_p lhalf_n {kab}
+
+* secondary, 4x lower inductance for 2:1
+lsec RFOUT sec_return {lsec}
+rsec sec_return VSS {w0*lsec/10}
+
+* each half couples at 0.7 sqrt((1 + kab)/2), so the whole primary couples to the secondary at k = 0.7
+kp_sec lhalf_p lsec {0.7*sqrt((1+kab)/2)}
+kn_sec lhalf_n lsec {0.7*sqrt((1+kab)/2)}
+
+* centre-tap coil sets X2, Q = 10 at 4.88 GHz
+lct VDDPA ct_coil {lct}
+rct ct_coil CT {2*w0*lct/10}
+
+* secondary tuning, 0.9 pF
+xcsec RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+
+* VDDPA decoupling, 22 pF, so the tap sees an AC ground at 2f0 whatever the package does
+xcdec VDDPA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12
+.ends out_xfmr

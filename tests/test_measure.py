@@ -1,0 +1,212 @@
+import math
+
+import numpy as np
+import pytest
+
+from burstamp import measure
+from burstamp.measure import MeasureError
+
+F0 = measure.F0
+PERIOD = 1 / F0
+
+
+def uneven_time(stop, step=2e-12, seed=7):
+    generator = np.random.default_rng(seed)
+    steps = step * (0.5 + generator.random(int(2 * stop / step)))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def tone(time, amplitude, order=1, phase=0.3):
+    return amplitude * np.cos(2 * math.pi * order * F0 * time + phase)
+
+
+def dbm(amplitude, load=50.0):
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def test_carrier_power_of_a_known_tone():
+    time = uneven_time(40 * PERIOD)
+    value = tone(time, 1.0) + 0.3
+    assert measure.carrier_dbm(time, value, time[-1], 20) == pytest.approx(dbm(1.0), abs=0.01)
+
+
+def test_carrier_power_tells_a_factor_of_two():
+    time = uneven_time(40 * PERIOD)
+    small = measure.carrier_dbm(time, tone(time, 0.5), time[-1], 20)
+    large = measure.carrier_dbm(time, tone(time, 1.0), time[-1], 20)
+    assert large - small == pytest.approx(6.02, abs=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(1.0, 0.1), (0.1, 1.0)])
+def test_second_harmonic_with_unequal_tones_either_way_round(first, second):
+    time = uneven_time(40 * PERIOD)
+    value = tone(time, first) + tone(time, second, order=2, phase=1.1)
+    expected = 20 * math.log10(second / first)
+    assert measure.harmonic_dbc(time, value, time[-1], 20) == pytest.approx(expected, abs=0.05)
+
+
+def test_mean_power_keeps_its_sign():
+    time = uneven_time(30 * PERIOD)
+    voltage = np.full_like(time, 1.8)
+    current = np.full_like(time, -0.025) + tone(time, 0.01)
+    assert measure.mean_power(time, voltage, current, time[-1], 20) == pytest.approx(-0.045, rel=1e-3)
+
+
+def test_window_longer_than_the_record_fails():
+    time = uneven_time(10 * PERIOD)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.carrier_dbm(time, tone(time, 1.0), time[-1], 20)
+
+
+def burst(time, rise, fall, amplitude, lag):
+    envelope = np.where(time > rise, 1 - np.exp(-np.clip(time - rise, 0, None) / lag), 0.0)
+    envelope = np.where(time > fall, envelope * np.exp(-np.clip(time - fall, 0, None) / 0.5e-9), envelope)
+    return amplitude * envelope * np.cos(2 * math.pi * F0 * time)
+
+
+def enable_wave(time, rise, fall, vdd):
+    return vdd * np.clip((time - rise) / 0.1e-9, 0, 1) * np.clip((fall + 0.1e-9 - time) / 0.1e-9, 0, 1)
+
+
+def test_settling_of_a_burst_that_ends_in_a_fall():
+    time = uneven_time(300e-9, step=5e-12)
+    rise, fall, lag = 20e-9, 220e-9, 10e-9
+    output = burst(time, rise, fall, 1.0, lag)
+    result = measure.settling(time, output, enable_wave(time, rise, fall, 1.8), 1.8)
+    # a first-order lag is within 1 dB once 1 - exp(-t/lag) > 10^(-1/20)
+    expected = -lag * math.log(1 - 10 ** (-1 / 20))
+    assert result.settle_s == pytest.approx(expected, abs=1.5 * PERIOD)
+    assert result.final_dbm == pytest.approx(dbm(1.0), abs=0.05)
+    assert result.enable_rise == pytest.approx(rise + 0.05e-9, abs=1e-12)
+    assert result.enable_fall == pytest.approx(fall + 0.05e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("lag, other", [(5e-9, 15e-9), (15e-9, 5e-9)])
+def test_settling_tells_slow_from_fast_in_both_orders(lag, other):
+    time = uneven_time(300e-9, step=5e-12)
+    enable = enable_wave(time, 20e-9, 220e-9, 1.8)
+    first = measure.settling(time, burst(time, 20e-9, 220e-9, 1.0, lag), enable, 1.8).settle_s
+    second = measure.settling(time, burst(time, 20e-9, 220e-9, 1.0, other), enable, 1.8).settle_s
+    assert (first < second) == (lag < other)
+    assert second / first == pytest.approx(other / lag, rel=0.1)
+
+
+def test_settling_from_above_counts_overshoot():
+    time = uneven_time(300e-9, step=5e-12)
+    rise, fall = 20e-9, 220e-9
+    envelope = np.where(time > rise, 1 + 1.0 * np.exp(-np.clip(time - rise, 0, None) / 10e-9), 0.0)
+    output = np.where(time < fall, envelope, 0.0) * np.cos(2 * math.pi * F0 * time)
+    result = measure.settling(time, output, enable_wave(time, rise, fall, 1.8), 1.8)
+    expected = -10e-9 * math.log(10 ** (1 / 20) - 1)
+    assert result.settle_s == pytest.approx(expected, abs=1.5 * PERIOD)
+
+
+def test_settling_ignores_the_ring_down_after_the_fall():
+    time = uneven_time(300e-9, step=5e-12)
+    rise, fall = 20e-9, 220e-9
+    output = burst(time, rise, fall, 1.0, 2e-9)
+    result = measure.settling(time, output, enable_wave(time, rise, fall, 1.8), 1.8)
+    assert result.settle_s < 10e-9
+    assert result.final_dbm > dbm(1.0) - 0.1
+
+
+def test_enable_that_never_falls_fails():
+    time = uneven_time(100e-9, step=5e-12)
+    enable = 1.8 * np.clip((time - 20e-9) / 0.1e-9, 0, 1)
+    with pytest.raises(MeasureError, match="fall"):
+        measure.settling(time, burst(time, 20e-9, 1, 1.0, 5e-9), enable, 1.8)
+
+
+def test_crossing_picks_the_edge_asked_for():
+    time = np.linspace(0, 10e-9, 1001)
+    value = enable_wave(time, 2e-9, 6e-9, 1.8)
+    assert measure.crossing(time, value, 0.9, "rise") == pytest.approx(2.05e-9, abs=1e-12)
+    assert measure.crossing(time, value, 0.9, "fall") == pytest.approx(6.05e-9, abs=1e-12)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_largest_difference_names_the_worst_pair_in_either_order(order):
+    time = np.linspace(0, 1e-9, 11)
+    traces = {"a": np.full(11, 1.9), "b": np.zeros(11), "c": np.full(11, 1.2)}
+    traces["b"][5] = -0.2
+    pairs = [("m1 d-s", "a", "b"), ("m2 g-s", "c", "b")]
+    if order:
+        pairs.reverse()
+    value, label = measure.largest_difference(time, traces, pairs)
+    assert value == pytest.approx(2.1)
+    assert label == "m1 d-s"
+
+
+def write_raw(path, names, data, points=None, flags="real"):
+    data = np.asarray(data, dtype="<f8")
+    header = ["Title: test record", "Plotname: Transient Analysis", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {len(data) if points is None else points}",
+              "Variables:"]
+    header += [f"\t{index}\t{name}\t{'time' if index == 0 else 'voltage'}" for index, name in enumerate(names)]
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + data.tobytes())
+    return path
+
+
+def test_reads_a_record(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(A)"], [[0, 1], [1e-9, 2]])
+    record = measure.read_raw(path)
+    assert record.names == ["time", "v(a)"]
+    assert record["v(a)"][1] == 2
+    assert record.time[1] == 1e-9
+
+
+def test_truncated_record_fails(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, 2], [2e-9, 3]])
+    path.write_bytes(path.read_bytes()[:-5])
+    with pytest.raises(MeasureError, match="truncated"):
+        measure.read_raw(path)
+
+
+def test_record_with_fewer_points_than_its_header_fails(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, 2]], points=3)
+    with pytest.raises(MeasureError, match="truncated"):
+        measure.read_raw(path)
+
+
+def test_garbled_header_fails(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, 2]])
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 2", b"No. Pints: 2"))
+    with pytest.raises(MeasureError, match="point count"):
+        measure.read_raw(path)
+
+
+def test_text_in_place_of_a_raw_file_fails(tmp_path):
+    path = tmp_path / "r.raw"
+    path.write_text(" time v(a)\n0 1\n1e-9 2\n")
+    with pytest.raises(MeasureError, match="not a binary raw"):
+        measure.read_raw(path)
+
+
+def test_complex_plot_is_refused(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, 2]], flags="complex")
+    with pytest.raises(MeasureError, match="real"):
+        measure.read_raw(path)
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such record"):
+        measure.read_raw(tmp_path / "absent.raw")
+
+
+def test_missing_vector_fails(tmp_path):
+    record = measure.read_raw(write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, 2]]))
+    with pytest.raises(MeasureError, match="not in the record"):
+        record["v(b)"]
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [2e-9, 2], [1e-9, 3]])
+    with pytest.raises(MeasureError, match="increase"):
+        measure.read_raw(path)
+
+
+def test_nan_in_the_record_fails(tmp_path):
+    path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, np.nan]])
+    with pytest.raises(MeasureError, match="NaN"):
+        measure.read_raw(path)
