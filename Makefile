@@ -29,7 +29,8 @@ build/gen/wake_probes.inc: $(CELLS) burstamp/probes.py
 	mkdir -p build/gen
 	$(PYTHON) -m burstamp.probes $@ $(CELLS)
 
-test: all pytest signoff
+test: all
+	$(PYTHON) -m pytest -q tests; tests=$$?; signoff run $(CONFIG); verdict=$$?; exit $$(( tests || verdict ))
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -1,7 +1,6 @@
 burstamp powerdown, macro and synthesised sequencer idle with CLK and LO running
 .include cells/burstamp_analog.spice
 .include build/synth/wake_seq_cells.spice
-.include benches/lo_hold_probes.inc
 .csparam supply = {vdd}
 
 * separate supplies
@@ -32,7 +31,7 @@ vforce_switch SW_EN switch_sequencer 0
 xdut VDD VDDPA 0 LO_P LO_N RFOUT BIAS_EN DRV_EN SW_EN burstamp_analog
 rload RFOUT 0 50
 
-.save i(vvdd) i(vvddpa) v(bias_en) v(drv_en) v(sw_en)
+.save i(vvdd) i(vvddpa) v(bias_en) v(drv_en) v(sw_en) v(xdut.xbuffer.in_p) v(xdut.xbuffer.in_n)
 .options method=gear
 
 .control

@@ -294,7 +294,46 @@ def wake():
     figure("switch_on_ns", 1e9 * (switch_on - result.enable_rise))
 
 
-BENCHES = {"chain": chain, "wake": wake}
+CLOCK_PERIOD = 1 / 64e6
+POWERDOWN_CLOCK_CYCLES = 8
+RUNNING_LO_CYCLES = 24
+LO_INPUTS = ("xdut.xbuffer.in_p", "xdut.xbuffer.in_n")
+
+
+def mean_over(time, value, start, stop):
+    _window(time, start, stop)
+    grid = np.linspace(start, stop, 20001)
+    return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
+
+
+def powerdown():
+    running = read_raw(run_dir() / "running.raw")
+    held = read_raw(run_dir() / "powerdown.raw")
+    vdd = supply_vdd()
+
+    stop = held.time[-1]
+    start = stop - POWERDOWN_CLOCK_CYCLES * CLOCK_PERIOD
+    for enable in ("v(bias_en)", "v(drv_en)", "v(sw_en)"):
+        level = float(np.max(held[enable][held.time >= start]))
+        if level > 0.1 * vdd:
+            raise MeasureError(f"{enable} reaches {level:.3f} V in the power-down window; the sequencer is not idle")
+    current = -(mean_over(held.time, held["i(vvdd)"], start, stop) + mean_over(held.time, held["i(vvddpa)"], start, stop))
+
+    running_stop = running.time[-1]
+    running_start = running_stop - RUNNING_LO_CYCLES / F0
+    errors = []
+    for node in LO_INPUTS:
+        level_running = mean_over(running.time, running[f"v({node})"], running_start, running_stop)
+        level_held = mean_over(held.time, held[f"v({node})"], start, stop)
+        errors.append(level_held - level_running)
+        print(f"{node}: running {level_running:.4f} V, held {level_held:.4f} V")
+    worst = max(errors, key=abs)
+    figure("idd_ua", 1e6 * current)
+    figure("lo_hold_error_mv", 1e3 * abs(worst))
+    figure("lo_hold_offset_mv", 1e3 * worst)
+
+
+BENCHES = {"chain": chain, "wake": wake, "powerdown": powerdown}
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@
 * The coils are a lumped model placed outside the drawn core. Every series resistor sets Q = 10 at the
 * frequency at which that coil works, and also carries the DC drain current.
 .subckt out_xfmr DRAIN_P DRAIN_N RFOUT VDDPA VSS lct=0.52n
-.param w0 = {2*pi*2.44e9}
+.param w0 = {2*3.141592653589793*2.44e9}
 .param kab = 0.6
 .param lprim = 13n
 .param lhalf = {lprim/(2*(1+kab))}

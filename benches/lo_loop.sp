@@ -1,0 +1,57 @@
+lo_loop: self-bias loop of the LO buffer, p side
+
+vdd vdd 0 {vdd}
+vddd vddd 0 {vdd-0.1}
+
+* LO pins at rest through their 50 ohm sources
+rsource_p lo_p 0 50
+rsource_n lo_n 0 50
+
+xdut lo_p lo_n out_p out_n vddd vdd 0 vdd lo_buffer
+
+* first driver stage
+xload_pp drive_p out_p vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_pn drive_p out_p 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload_np drive_n out_n vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xload_nn drive_n out_n 0 0 sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cwire_p out_p 0 10f
+cwire_n out_n 0 10f
+
+* The loop is left closed. A unit ac current goes into the output, then into the buffer input,
+* and the return ratio is T = -z_oi z_io / (z_oo z_ii) from the four transfer impedances.
+iinject_out 0 out_p dc 0 ac 0
+iinject_in 0 xdut.in_p dc 0 ac 0
+
+.control
+alter iinject_out acmag = 1
+ac dec 40 10k 100g
+alter iinject_out acmag = 0
+alter iinject_in acmag = 1
+ac dec 40 10k 100g
+
+let z_oo = ac1.v(out_p)
+let z_io = ac1.v(xdut.in_p)
+let z_oi = v(out_p)
+let z_ii = v(xdut.in_p)
+let loop_gain = -z_oi*z_io/(z_oo*z_ii)
+let loop_mag = mag(loop_gain)
+let loop_phase = cph(loop_gain)*180/pi
+
+if loop_mag[0] le 1
+  echo "error: loop gain below unity at 10 kHz"
+  quit 1
+end
+if loop_mag[length(loop_mag)-1] ge 1
+  echo "error: loop gain never falls through unity"
+  quit 1
+end
+
+meas ac crossing_hz when loop_mag=1 fall=1
+meas ac crossing_phase_deg find loop_phase at=crossing_hz
+let phase_margin = 180 + crossing_phase_deg
+let low_gain_db = db(loop_mag[0])
+echo "low_frequency_gain_db = $&low_gain_db"
+echo "phase_margin_deg = $&phase_margin"
+.endc
+
+.end

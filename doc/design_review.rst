@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reading and arithmetic. A second reading of the plan
+and the specification added three cases (SR1 to SR3). Every finding below is either fixed in the design
+or held open, and each names the test or run that covers it. Rows and benches are those of
+``signoff/burstamp.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 30 22
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - A wake record that raises EN, settles and drops EN, read at its end, measures the ring-down after
+       SW_EN falls. final_dbm then reads far below 10 dBm and settle_ns lands near the EN fall.
+     - The final value is taken over whole carrier cycles that end at the EN fall, settling is searched
+       from the EN edge up to that window, EN is held high for 200 ns, and the stress maxima cover the
+       whole record.
+     - Measurement tests with a burst that ends in a fall, rising and falling envelopes, slow and fast
+       lags in both orders; the wake bench.
+   * - DR2
+     - high
+     - A power-down that drives the LO buffer output low while its feedback resistor still ties it to the
+       held input either draws tens of microamps or lets the input collapse.
+     - A header and a footer cut the buffer inverter so its output floats and the feedback resistor
+       carries no current. A long-channel replica holds the inputs through its own resistors.
+     - Row lo_bias_hold (held input within 50 mV of its running level, powerdown bench); row
+       powerdown_current.
+   * - DR3
+     - high
+     - The sequencer clock runs in power-down, and a behavioural sequencer draws no current, so the
+       power-down row could pass a macro whose clock-gate cell alone takes 1 uA at ff_hot.
+     - The powerdown bench runs wake_seq synthesised to kit cells on VDD with CLK running. The
+       clock-gate enable includes EN.
+     - Row powerdown_current at ff_hot with the synthesised netlist.
+   * - DR4
+     - high
+     - An ungated last driver stage, with its input parked low, drives the switch gates high against
+       the clamps in power-down and during the DRIVE step.
+     - The last stage is gated by SW_EN and drives the switch gates low itself. The clamps hold them low
+       only while VDDD is off.
+     - Row switch_gate_hold (switch gates below 0.1 V until SW_EN, wake bench); row powerdown_current.
+   * - DR5
+     - high
+     - Full-swing nfet_01v8 inverters on VDD kick their outputs past the rail at 1.98 V.
+     - Buffer, driver and last stage run from VDDD below VDD through the DRV_EN header. Nodes that swing
+       on the full VDD use g5v0d10v5 devices. The sequencer's kit cells lie outside burstamp_analog and
+       outside the figure.
+     - Row stress_nfet at 1.98 V at every corner; the wake log names the worst device and pair.
+   * - DR6
+     - medium
+     - The drain power, output power and efficiency of the budget disagreed, and the coil resistors also
+       carry the DC drain current.
+     - One sizing power, a line for the coil DC loss, and ss_hot budget lines.
+     - Rows pout and drain_eff at ss_hot.
+   * - DR7
+     - medium
+     - A choice of X2 at tt alone lands near X2 = 2, where drain efficiency at ss_hot falls below 30 %.
+     - The sweep runs at tt and ss_hot, and X2 is the highest PAE at tt among the points whose ss_hot
+       drain efficiency is at least 35 %.
+     - make x2-sweep, recorded in doc/x2_sweep.csv with its failures; row drain_eff at every corner.
+   * - DR8
+     - medium
+     - A model fitted through three runs around the corner's supply returns the compared run exactly.
+     - Fit on four supplies that leave out the corner's own; compare with the whole chain.
+     - Open until the model exists (signoff/pending).
+   * - DR9
+     - medium
+     - A 2 us power-down run with the LO running costs 10 to 17 CPU minutes.
+     - powerdown starts from the power-down operating point and averages 8 clock cycles.
+     - CI wall time printed by .ci/run.
+   * - DR10
+     - low
+     - The 50 ns stretch cannot be reached with the planned counts.
+     - The plan states what the stretch needs.
+     - Row wakeup_stretch, printed.
+   * - DR11
+     - low
+     - Capacitance-only extraction leaves out the strap resistance of pa_core.
+     - Straps sized by hand under 0.2 ohm per side.
+     - Open until the layout exists (signoff/pending).
+   * - SR1
+     - high
+     - Q = 10 and k = 0.7 applied to each primary half give a primary Q of 16 and an overall coupling of
+       0.78, a transformer near 82 % that overstates output power and efficiency.
+     - Q and k are defined for the whole differential primary: each half has R = w0 L_h (1 + k_ab)/10 and
+       couples to the secondary at 0.7 sqrt((1 + k_ab)/2).
+     - Row xfmr_max_efficiency (maximum available efficiency of the transformer model at most 75.5 %,
+       the value for Q = 10 and k = 0.7 being 75.3 %).
+   * - SR2
+     - high
+     - With the LO buffer's pfet wells on VDDD, VDDD at 0 V in power-down forward-biases the drain
+       junctions of outputs held near 0.9 V, and the replica cannot hold the inputs.
+     - Every pfet well of the buffer is on VDD and its header is driven from the VDD domain.
+     - Row lo_bias_hold at every corner.
+   * - SR3
+     - high
+     - A beta multiplier that stays at zero current after a supply ramp gives a flat reference that is
+       already within 5 % of its own final value, so the start-up rows read 0 ns and pass.
+     - Settling is measured against the conducting operating point solved separately at the same corner
+       and final supply, and the run prints no figure when the current never reaches it.
+     - Rows startup_fast_ramp and startup_slow_ramp; the planted fault startup_open, which leaves the
+       start-up branch unconnected.
