@@ -39,7 +39,7 @@ signoff: all
 	signoff run $(CONFIG)
 
 typical: all
-	signoff sim $(CONFIG) chain --corner tt
+	signoff sim $(CONFIG) chain --corner tt --samples 0
 	signoff sim $(CONFIG) wake --corner tt
 
 x2-sweep: all

@@ -23,6 +23,7 @@ TARGETS = (0.45, 0.5, 0.6, 0.8, 1.0, 1.5, 2.0, 3.0)
 EQUATION_GRID = [0.391 * (4.0 / 0.391) ** (k / 60) for k in range(61)]
 MIN_SS_HOT_EFFICIENCY = 35.0
 WORKERS = 3
+NOMINAL_CENTRE_TAP = 0.52e-9
 
 # primary half seen by the common mode, L_h (1 - k_ab), from cells/out_xfmr.spice
 PRIMARY_INDUCTANCE = 13e-9
@@ -71,7 +72,9 @@ def chain_variant(index, centre_tap):
 
 
 def simulate(config, bench, corner):
-    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner]
+    out = WORK / "runs" / f"{bench}_{corner}"
+    command = ["signoff", "sim", str(config.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0",
+               "--out", str(out)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     match = re.search(rf"^{re.escape(bench)} {corner}: (.*)$", result.stdout, re.M)
     figures = {}
@@ -94,7 +97,8 @@ def equation_rows(device):
             loss = W0 * r_on * capacitance
             eta = classef.drain_efficiency(wave, loss)
             # a fixed stack, so c_out V_bk^2 / p_in is C_d (F_V V_DD)^2 / P_drive
-            power_gain = classef.gain(wave, loss, capacitance, wave.f_v * vdd, drive, W0)
+            # C_d is one side's, so it is set against one side's share of the drive
+            power_gain = classef.gain(wave, loss, capacitance, wave.f_v * vdd, drive / 2, W0)
             row[f"eta_{corner}"] = eta
             row[f"gain_{corner}"] = power_gain
             row[f"pae_{corner}"] = classef.pae(eta, power_gain)
@@ -103,12 +107,20 @@ def equation_rows(device):
 
 
 def pick(points):
-    tt = {round(p["x2"], 3): p for p in points if p["corner"] == "tt" and p["status"] == "ok"}
-    hot = {round(p["x2"], 3): p for p in points if p["corner"] == "ss_hot" and p["status"] == "ok"}
-    allowed = [key for key in tt if key in hot and hot[key]["drain_eff_pct"] >= MIN_SS_HOT_EFFICIENCY]
-    if not allowed:
-        return None
-    return max(allowed, key=lambda key: tt[key]["pae_pct"])
+    """X2 by the rule, and whether the rule could be met.
+
+    When no point reaches the ss_hot efficiency of the rule, the point with the highest ss_hot efficiency
+    is returned and the rule is reported as unmet.
+    """
+    tt = {round(p["x2"], 3): p for p in points if p["corner"] == "tt" and p["status"].startswith("ok")}
+    hot = {round(p["x2"], 3): p for p in points if p["corner"] == "ss_hot" and p["status"].startswith("ok")}
+    both = [key for key in tt if key in hot]
+    if not both:
+        return None, False
+    allowed = [key for key in both if hot[key]["drain_eff_pct"] >= MIN_SS_HOT_EFFICIENCY]
+    if allowed:
+        return max(allowed, key=lambda key: tt[key]["pae_pct"]), True
+    return max(both, key=lambda key: hot[key]["drain_eff_pct"]), False
 
 
 def plot(equations, points, choice):
@@ -135,7 +147,7 @@ def plot(equations, points, choice):
                   label=f"drain efficiency, equations, {corner}")
         axis.plot(x2, [100 * row[f"pae_{corner}"] for row in equations], "C1" + style,
                   label=f"PAE, equations, {corner}")
-        done = [p for p in points if p["corner"] == corner and p["status"] == "ok"]
+        done = [p for p in points if p["corner"] == corner and p["status"].startswith("ok")]
         axis.plot([p["x2"] for p in done], [p["drain_eff_pct"] for p in done], "C2" + ("o" if corner == "tt" else "s"),
                   label=f"drain efficiency, transistors, {corner}")
         axis.plot([p["x2"] for p in done], [p["pae_pct"] for p in done], "C3" + ("o" if corner == "tt" else "s"),
@@ -153,23 +165,28 @@ def plot(equations, points, choice):
 
 
 def main():
-    benches = [("device", "benches/device.sp", "")]
-    targets = list(TARGETS)
+    benches = [("device", "benches/device.sp", ""),
+               ("chain", "benches/chain.sp", "python3 -m burstamp.measure chain")]
     config = write_config(benches)
 
     device = {}
+    nominal = {}
     for corner in CORNERS:
         figures, error = simulate(config, "device", corner)
         if figures is None:
             sys.exit(f"device bench failed at {corner}: {error}")
-        device[corner] = (figures["r_on_ohm"], 1e-15 * figures["drain_cap_ff"], 1e-3 * figures["drive_mw"],
+        chain, error = simulate(config, "chain", corner)
+        if chain is None:
+            sys.exit(f"chain bench failed at {corner}: {error}")
+        nominal[corner] = chain
+        device[corner] = (figures["r_on_ohm"], 1e-15 * figures["drain_cap_ff"], 1e-3 * chain["core_mw"],
                           figures["vdd_v"])
         print(f"device {corner}: r_on {figures['r_on_ohm']:.2f} ohm, C_d {figures['drain_cap_ff']:.0f} fF, "
-              f"drive {figures['drive_mw']:.1f} mW")
+              f"drive {chain['core_mw']:.1f} mW")
 
     capacitance = device["tt"][1]
-    variants = []
-    for index, x2 in enumerate(targets):
+    variants = [(len(TARGETS), x2_for(NOMINAL_CENTRE_TAP, capacitance), NOMINAL_CENTRE_TAP, "chain")]
+    for index, x2 in enumerate(TARGETS):
         centre_tap = centre_tap_for(x2, capacitance)
         if centre_tap <= 0:
             variants.append((index, x2, centre_tap, None))
@@ -179,15 +196,23 @@ def main():
         benches.append((name, chain_variant(index, centre_tap), "python3 -m burstamp.measure chain"))
     config = write_config(benches)
 
-    jobs = [(v, corner) for v in variants for corner in CORNERS]
+    def run(job):
+        (index, x2, centre_tap, name), corner = job
+        if name is None:
+            return None, "the centre-tap coil would be negative"
+        if name == "chain":
+            return nominal[corner], ""
+        return simulate(config, name, corner)
+
+    jobs = [(variant, corner) for variant in variants for corner in CORNERS]
     with ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda job: (job, simulate(config, job[0][3], job[1]) if job[0][3] else
-                                             (None, "centre-tap coil would be negative")), jobs))
+        results = list(zip(jobs, pool.map(run, jobs)))
 
     points = []
     for ((index, x2, centre_tap, name), corner), (figures, error) in results:
         point = {"corner": corner, "x2": x2, "lct_nh": 1e9 * centre_tap, "pout_dbm": math.nan,
-                 "drain_eff_pct": math.nan, "pae_pct": math.nan, "core_mw": math.nan, "status": "ok"}
+                 "drain_eff_pct": math.nan, "pae_pct": math.nan, "core_mw": math.nan,
+                 "status": "ok" if name != "chain" else "ok, design point"}
         if figures is None:
             point["status"] = f"failed: {error}"
         else:
@@ -198,13 +223,22 @@ def main():
         points.append(point)
         print(f"{corner:7s} X2 {x2:5.2f} lct {1e9 * centre_tap:6.3f} nH  {point['status']}  "
               f"{point['pout_dbm']:6.2f} dBm  eff {point['drain_eff_pct']:5.1f} %  PAE {point['pae_pct']:6.1f} %")
+    points.sort(key=lambda p: (p["corner"], p["x2"]))
 
     equations = equation_rows(device)
-    choice = pick(points)
+    choice, rule_met = pick(points)
+    if choice is None:
+        verdict = "no point ran at both corners"
+    elif rule_met:
+        verdict = f"chosen X2 {choice:.3f}: highest PAE at tt among ss_hot efficiencies of at least " \
+                  f"{MIN_SS_HOT_EFFICIENCY:.0f} %"
+    else:
+        verdict = f"no point reaches {MIN_SS_HOT_EFFICIENCY:.0f} % at ss_hot; X2 {choice:.3f} has the highest " \
+                  "ss_hot drain efficiency"
     DOC.mkdir(exist_ok=True)
     with open(DOC / "x2_sweep.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["# written by burstamp/x2sweep.py (make x2-sweep); transistor points of the chain bench, "
+        writer.writerow(["# written by burstamp/x2sweep.py (make x2-sweep) from the chain and device benches, "
                          "schematic"])
         writer.writerow(["corner", "x2", "lct_nh", "pout_dbm", "drain_eff_pct", "pae_pct", "core_mw", "status"])
         for p in points:
@@ -214,9 +248,17 @@ def main():
             r_on, capacitance_c, drive, vdd = device[corner]
             writer.writerow([f"# device {corner}", f"r_on {r_on:.3f} ohm", f"C_d {1e15 * capacitance_c:.1f} fF",
                              f"drive {1e3 * drive:.2f} mW", f"w0 r_on C_d {W0 * r_on * capacitance_c:.4f}"])
-        writer.writerow([f"# chosen X2: {choice if choice is not None else 'none meets the rule'}"])
+        writer.writerow([f"# {verdict}"])
+    with open(DOC / "x2_equations.csv", "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["# written by burstamp/x2sweep.py (make x2-sweep): equations 2.53 to 2.59 with the device "
+                         "figures above"])
+        keys = list(equations[0])
+        writer.writerow(keys)
+        for row in equations:
+            writer.writerow([f"{row[key]:.4f}" for key in keys])
     plot(equations, points, choice)
-    print(f"chosen X2: {choice}" if choice is not None else "no X2 meets the rule")
+    print(verdict)
     return 0 if choice is not None else 1
 
 

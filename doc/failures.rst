@@ -1,0 +1,84 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix that was kept.
+
+Bias generator
+--------------
+
+Start-up kick shorted the mirror gates
+   The first start-up device tied the pfet mirror gate to the nfet mirror gate. At ss_cold the two
+   thresholds add to about 2.1 V, more than the supply, and the core hung near zero current. The kick now
+   pulls the pfet gate towards ground.
+
+Start-up fired 30 ns late
+   The sense node was held low in power-down and its weak pull-up charged it slowly after BIAS_EN. The
+   node is now precharged high, and the kick devices take their sources from the enable path so that they
+   are dead in power-down and fire at the BIAS_EN edge.
+
+VCAS undershoot and 80 ns settling
+   The large output-bias mirror hung on the core's pfet gate, so the replica rose after the follower gate
+   had already fallen and VCAS dipped to 1.40 V at tt. The output bias now has its own mirror and its own
+   kick, and VCAS settles within 2 % in 17 to 33 ns.
+
+Self-start from leakage at 85 C
+   During the 1 ms ramp at ss_hot and ff_hot the core started by itself from junction leakage near
+   1.1 V, which would hide a missing start-up branch. A weak device holds the nfet mirror gate low until
+   the kick fires.
+
+LO buffer
+---------
+
+Model bins that stop ngspice
+   Some device sizes stop the simulator with "Pclm is not positive" (nfet_g5v0d10v5 at l = 0.5 with 15 to
+   20 um of total width, pfet_g5v0d10v5 w = 5 with nf = 4, nfet_01v8 w = 7 with nf = 2 at ff, nfet_01v8
+   w = 0.42 l = 20 at ss_hot). Sizes were moved out of those bins.
+
+Replica sat too low
+   A replica with both devices long sat 80 to 160 mV below the running input level, because the pfet
+   threshold rises steeply with length. A short pfet against a long nfet now tracks the running level.
+
+Short transients misread the running level
+   At ss_cold the self-bias loop crosses unity near 9 MHz and settles slowly, and a 40-cycle run read the
+   running level 13 mV low. Level comparisons in block runs use 600 carrier cycles.
+
+Duty cycle of 54 % at ss_cold
+   With a pfet to nfet ratio of 3 the trip point sat below VDDD/2. The ratio is 4.
+
+Gate driver and output core
+---------------------------
+
+Cascode conducting near zero drain voltage
+   With a 500 to 700 um cascode the drain never fell below about 1.5 V before turn-on and drain
+   efficiency stayed at 32 to 34 %. A 900 um cascode with a small drain MIM levels off near 39.5 %.
+
+One VDDD header for the whole load
+   With SW_EN low at 1.98 V, VDDD sat within 50 mV of VDD and the driver nodes reached 2.03 V. The header
+   is split into an idle part on DRV_EN and a run part on DRV_EN and SW_EN.
+
+Level shift from SW_EN straight onto VDDD
+   Its output kicked 150 mV above VDDD into an nfet_01v8 gate on the SW_EN edge, and it followed VDDD up
+   during the ramp, lifting the switch gates to 0.18 V before SW_EN. The shift now starts from the VDD
+   domain.
+
+Last stage gated by a series pfet
+   Gate rise took over 70 ps and the duty cycle was 55 %. A NAND with SW_EN ahead of a plain inverter
+   replaced it.
+
+Duty-cycle error adding up along the chain
+   Unbalanced pfet ratios gave 62 % at the switch gate. The edges are balanced stage by stage.
+
+Two-stage driver with a taper of 4.3
+   At ss_cold the first stage never reached the rail, the duty cycle was 80 % and drain efficiency 29 %.
+   Three stages with a taper near 2.4 and pfets 2.5 times the nfets replaced it.
+
+Benches and measurements
+------------------------
+
+Parameters in the control block
+   ``{vdd}`` is not substituted inside ``.control``. Supply power is taken from the measured supply, and
+   values the control block needs are passed with ``.csparam``.
+
+``pi`` in a parameter expression
+   Under the ``hsa`` behaviour that the sign-off tool sets, ``pi`` is not defined in ``.param``
+   expressions and the transformer failed to load. The constant is written out.
