@@ -4,15 +4,19 @@ CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/
 	cells/out_xfmr.spice cells/burstamp_analog.spice
 CONFIG = signoff/burstamp.toml
 
-.PHONY: all rtl synth probes test pytest signoff typical x2-sweep clean
+.PHONY: all cosim synth probes test pytest signoff typical x2-sweep clean
 
-all: rtl synth probes
+all: cosim synth probes
 
-rtl: build/rtl/wake_seq.vvp
+cosim: build/cosim/wake_seq_cosim.so
 
-build/rtl/wake_seq.vvp: rtl/wake_seq.sv
-	mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+# vlnggen names its library after the first source ending in .v, so the sources are copied under that name
+build/cosim/wake_seq_cosim.so: rtl/wake_seq.sv benches/wake_seq_cosim.sv
+	rm -rf build/cosim && mkdir -p build/cosim
+	cp benches/wake_seq_cosim.sv build/cosim/wake_seq_cosim.v
+	cp rtl/wake_seq.sv build/cosim/wake_seq.v
+	cd build/cosim && ngspice vlnggen -- -sv --top-module wake_seq_cosim wake_seq_cosim.v wake_seq.v > vlnggen.log 2>&1
+	test -f $@
 
 synth: build/synth/wake_seq_cells.spice
 

@@ -21,10 +21,10 @@ vclk CLK 0 pulse(0 {vdd} 0 100p 100p 7.7125n 15.625n)
 vrst RST_N 0 pwl(0 0 5n 0 5.1n {vdd})
 ven EN 0 pwl(0 0 17.625n 0 17.725n {vdd} 217.625n {vdd} 217.725n 0)
 
-* sequencer in Icarus
+* sequencer, verilated
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p)
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq.vvp"]
+.model sequencer d_cosim simulation="$ROOT/build/cosim/wake_seq_cosim.so"
 ainputs [CLK RST_N EN] [clk_logic reset_logic enable_logic] to_logic
 asequencer [clk_logic reset_logic enable_logic] [bias_logic drive_logic switch_logic ready_logic] sequencer
 aoutputs [bias_logic drive_logic switch_logic ready_logic] [bias_raw drive_raw switch_raw READY] to_analog

@@ -82,3 +82,19 @@ Parameters in the control block
 ``pi`` in a parameter expression
    Under the ``hsa`` behaviour that the sign-off tool sets, ``pi`` is not defined in ``.param``
    expressions and the transformer failed to load. The constant is written out.
+
+LO sources starting at one rail
+   A pulse source sits at its first level at the operating point, so the coupling capacitors began
+   charged to -0.4 V on one side and +0.4 V on the other. The self-bias took hundreds of nanoseconds to
+   recover, the two buffer inputs sat 0.25 V apart, the power-down bench read held levels 140 to 290 mV
+   off, and drain efficiency at ss_cold fell to 25 % from the duty error. Each LO source now has a start
+   source in series that cancels the first level at the operating point, so the capacitors start at the
+   LO's mean.
+
+Sequencer edge lost in the wake bench
+   With wake_seq in Icarus through ngspice's ivlng shim, SW_EN never rose in 2 of about 20 wake runs
+   (ss_hot at 1.98 V), each time while several simulations ran at once. The same deck rerun alone
+   passed, and its record had a different number of time points, so the co-simulation was not
+   repeatable. The shim runs VVP in a second thread handed over through condition variables, and the
+   fault inside it was not isolated. The wake bench now runs the same RTL verilated (vlnggen), whose
+   shim runs in the simulator's own thread.

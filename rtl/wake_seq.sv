@@ -137,7 +137,7 @@ module wake_seq_clock_gate (
   logic enable_latched;
 
   always_latch begin
-    if (!clock) enable_latched <= enable;
+    if (!clock) enable_latched = enable;
   end
 
   assign gated_clock = clock & enable_latched;
