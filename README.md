@@ -28,8 +28,8 @@ RESULTS_TABLE
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE code models and Icarus Verilog's `ivlng` bridge, Icarus
-Verilog 13, Yosys with `read_slang`, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy, and
+The project needs ngspice 45 with XSPICE code models and its `vlnggen` script, Verilator 5 and a C++
+compiler, Yosys with `read_slang`, the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy, and
 `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
@@ -43,8 +43,8 @@ and the tests and the whole sign-off by
 
     bin/setup && make test
 
-`make x2-sweep` repeats the X2 sweep below, and `make` alone builds the simulation model of the
-sequencer, its gate-level netlist and the probe list of the stress benches.
+`make x2-sweep` repeats the X2 sweep below, and `make` alone builds the verilated sequencer for the
+wake bench, its gate-level netlist for the powerdown bench and the probe list of the stress figures.
 
 ## Design
 
@@ -101,7 +101,7 @@ VDDPA come from separate sources at the corner's supply.
 | Bench | What it runs | Figures |
 |---|---|---|
 | chain | the macro with static enables from kit buffers, 60 ns, last 20 carrier cycles | pout_dbm, drain_eff_pct, supply_mw, h2_dbc |
-| wake | the macro with wake_seq in Icarus through d_cosim, EN high for 200 ns, 60 ns past its fall | settle_ns, final_dbm, nfet_max_v, cascode_vds_max_v, cascode_vgs_max_v, gate_before_switch_v |
+| wake | the macro with wake_seq verilated in d_cosim, EN high for 200 ns, 60 ns past its fall | settle_ns, final_dbm, nfet_max_v, cascode_vds_max_v, cascode_vgs_max_v, gate_before_switch_v |
 | powerdown | the macro with wake_seq as kit cells, from the power-down operating point, CLK and LO running, 8 clock cycles | idd_ua, lo_hold_error_mv |
 | startup | bias_gen after a 20 ns and a 1 ms supply ramp, against its conducting operating point | fast_ramp_settle_ns, slow_ramp_settle_ns |
 | lo_loop | return ratio of the LO buffer's self-bias loop, loaded by the first driver stage | phase_margin_deg |
