@@ -31,5 +31,5 @@ rct ct_coil CT {2*w0*lct/10}
 xcsec RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * VDDPA decoupling, 22 pF, so the tap sees an AC ground at 2f0 whatever the package does
-xcdec VDDPA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12
+xcdec VDDPA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12
 .ends out_xfmr

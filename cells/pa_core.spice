@@ -2,27 +2,30 @@
 .subckt pa_core IN_P IN_N DRAIN_P DRAIN_N VCAS VDDD VDD VSS DRV_EN SW_EN
 
 * VDDD header
-* The header is split in two so that VDDD sits about 100 mV under VDD both with the switch gates held
-* and with them running. One header sized for full load leaves VDDD within 50 mV of VDD at 1.98 V
-* while SW_EN is low, and the Miller kick on the driver nodes then passes 1.98 V.
+* The header is split in two so that VDDD sits 100 to 160 mV under VDD at 1.98 V both with the switch
+* gates held and with them running, which keeps the Miller kick on the driver nodes under 1.98 V. One
+* header sized for full load leaves VDDD within 50 mV of VDD while SW_EN is low.
 * weak inverter, turns the headers on over about 2 ns so VDDD charges from below
 xdrv_off_p drv_off DRV_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
 xdrv_off_n drv_off DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10
-* thick oxide for leakage, 480 um gives 100 mV at the idle driver current
-xheader VDDD drv_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=120 as=125 pd=504 ps=525
+* thick oxide for leakage, 180 um gives about 100 mV with the LO buffer and driver chain alone
+xheader VDDD drv_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=45 as=50 pd=189 ps=210
 
 * run header, on while DRV_EN and SW_EN are both high
 xrun_off_p1 run_off DRV_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
-xrun_off_p2 run_off SW_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
+* strong pull-up, so the run header is off before the last stage stops
+xrun_off_p2 run_off SW_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=12 as=15 pd=56 ps=70
 xrun_off_n1 run_off DRV_EN run_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
 xrun_off_n2 run_stack SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
-* 760 um more, about 110 mV at full driver load
-xheader_run VDDD run_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=760 l=0.5 nf=76 ad=190 as=195 pd=798 ps=819
+* 700 um more, about 160 mV at full driver load
+xheader_run VDDD run_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=700 l=0.5 nf=70 ad=175 as=180 pd=735 ps=756
 
 * VDDD discharge and decoupling
-xvddd_off VDDD drv_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-* 60 pF keeps the carrier ripple on VDDD near 40 mV
-xcvddd VDDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33
+* empties the 60 pF in about 20 ns
+xvddd_off VDDD drv_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=4 ad=4 as=6 pd=18 ps=27
+* 60 pF keeps the carrier ripple on VDDD near 10 mV and makes VDDD rise from below at each load step.
+* The kit's mult only scales the mismatch term, so m carries the copies.
+xcvddd VDDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33 m=33
 * estimated wire load
 cwire_vddd VDDD VSS 60f
 
@@ -32,7 +35,8 @@ xsw_off_n sw_off SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.
 * en_d is shifted down from sw_off, not from SW_EN, because the nfet is then held on from the VDD side
 * while VDDD ramps and en_d cannot follow VDDD up before SW_EN
 xen_p en_d sw_off VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2 as=4 pd=9 ps=18
-xen_n en_d sw_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10
+* weak, so the last stage keeps loading VDDD until the run header is off
+xen_n en_d sw_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * P side
 * gating nand, pfet 1.25x each series nfet for equal edges
@@ -72,5 +76,5 @@ xcdrain_n DRAIN_N VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cwire_drain_n DRAIN_N VSS 20f
 
 * VCAS decoupling, 10 pF
-xcvcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 mult=6
+xcvcas VCAS VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=28 mult=6 m=6
 .ends pa_core

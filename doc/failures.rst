@@ -42,11 +42,39 @@ Short transients misread the running level
    At ss_cold the self-bias loop crosses unity near 9 MHz and settles slowly, and a 40-cycle run read the
    running level 13 mV low. Level comparisons in block runs use 600 carrier cycles.
 
+Long-channel replica cannot follow the running level
+   The running input level is set by the buffer's 0.15 um thresholds and its duty cycle, which a
+   long-channel pair does not share. However it was sized, the replica's level spread 55 to 65 mV more
+   than the running level from ss_cold to ff_hot, and the held input missed by 60 mV at tt and ss_cold.
+   Stacks of 32 short devices on each side now sit in parallel with the long pair, and their opposite
+   drift cancels the long pair's.
+
+nfet_01v8 longer than 16 um
+   At 20 um the ss_cold model stops with "Pclm is not positive", and at 24 um no bin is found. Longer
+   devices are drawn as 16 um devices in series.
+
 Duty cycle of 54 % at ss_cold
    With a pfet to nfet ratio of 3 the trip point sat below VDDD/2. The ratio is 4.
 
 Gate driver and output core
 ---------------------------
+
+Decoupling 33 times smaller than drawn
+   The kit's cap_mim_m3_1 uses its mult parameter only in the mismatch term, so mult=33 simulated one
+   1.8 pF capacitor where 60 pF of VDDD decoupling was meant, and VCAS and VDDPA had the same fault.
+   VDDD overshot to 1.93 V with no load when DRV_EN rose, rippled by 115 mV while running and reached
+   1.965 V when SW_EN fell, so the driver nodes passed 2 V at 1.98 V. The copies are now carried by m
+   (m=33 on VDDD, m=6 on VCAS, m=12 on VDDPA).
+
+VDDD rising when SW_EN falls
+   The last stage stopped at once while the run header's gate rose through an 8 um pull-up for about
+   14 ns, and VDDD climbed towards VDD. The run header's gate has a 48 um pull-up, and the gating of the
+   last stage falls over about 3 ns so that the load stops only after the header is off.
+
+Miller kick of the first driver stage
+   The first driver stage kicks 100 to 120 mV above VDDD. With the run header at 1060 um, VDDD sat at
+   1.87 V at 1.98 V and the stage reached 1.975 V. The run header is 700 um, which puts VDDD near 1.83 V
+   at 1.98 V.
 
 Cascode conducting near zero drain voltage
    With a 500 to 700 um cascode the drain never fell below about 1.5 V before turn-on and drain
