@@ -123,6 +123,16 @@ def pick(points):
     return max(both, key=lambda key: hot[key]["drain_eff_pct"]), False
 
 
+def _x2_axis(axis):
+    from matplotlib.ticker import FixedLocator, NullFormatter, ScalarFormatter
+    axis.set_xscale("log")
+    axis.xaxis.set_major_locator(FixedLocator([0.4, 0.5, 0.6, 0.8, 1, 1.5, 2, 3, 4]))
+    axis.xaxis.set_major_formatter(ScalarFormatter())
+    axis.xaxis.set_minor_formatter(NullFormatter())
+    axis.set_xlabel("X2 (normalised to 1/(w0 C_d))")
+    axis.grid(True, which="major", alpha=0.3)
+
+
 def plot(equations, points, choice):
     import matplotlib
     matplotlib.use("Agg")
@@ -132,16 +142,14 @@ def plot(equations, points, choice):
     figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
     for key, label in (("f_v", "F_V"), ("f_i", "F_I"), ("f_pi", "F_PI"), ("f_c", "F_C")):
         axis.plot(x2, [row[key] for row in equations], label=label)
-    axis.set_xscale("log")
-    axis.set_xlabel("X2 (normalised to 1/(w0 C_d))")
+    _x2_axis(axis)
     axis.set_ylabel("figure of merit")
-    axis.grid(True, which="both", alpha=0.3)
     axis.legend()
     figure.tight_layout()
     figure.savefig(DOC / "x2_figures_of_merit.png")
     plt.close(figure)
 
-    figure, axis = plt.subplots(figsize=(5.5, 3.6), dpi=110)
+    figure, axis = plt.subplots(figsize=(7.5, 4.2), dpi=100)
     for corner, style in (("tt", "-"), ("ss_hot", "--")):
         axis.plot(x2, [100 * row[f"eta_{corner}"] for row in equations], "C0" + style,
                   label=f"drain efficiency, equations, {corner}")
@@ -154,11 +162,9 @@ def plot(equations, points, choice):
                   label=f"PAE, transistors, {corner}")
     if choice is not None:
         axis.axvline(choice, color="k", lw=0.8)
-    axis.set_xscale("log")
-    axis.set_xlabel("X2 (normalised to 1/(w0 C_d))")
+    _x2_axis(axis)
     axis.set_ylabel("%")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=6)
+    axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.02, 0.5))
     figure.tight_layout()
     figure.savefig(DOC / "x2_efficiency.png")
     plt.close(figure)

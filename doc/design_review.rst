@@ -64,7 +64,8 @@ or held open, and each names the test or run that covers it. Rows and benches ar
      - A choice of X2 at tt alone lands near X2 = 2, where drain efficiency at ss_hot falls below 30 %.
      - The sweep runs at tt and ss_hot, and X2 is the highest PAE at tt among the points whose ss_hot
        drain efficiency is at least 35 %.
-     - make x2-sweep, recorded in doc/x2_sweep.csv with its failures; row drain_eff at every corner.
+     - make x2-sweep, recorded in doc/x2_sweep.csv with its failures (no X2 reaches 35 % at ss_hot, the
+       best being 32.6 % at X2 = 0.6); row drain_eff at every corner.
    * - DR8
      - medium
      - A model fitted through three runs around the corner's supply returns the compared run exactly.

@@ -24,7 +24,35 @@ section 2.4).
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/burstamp.toml` on this revision, simulated on the
+schematic with estimated wire loads (no layout is drawn or extracted yet, and no figure comes from a
+model). The stress rows run at 1.98 V at every corner. Stretch rows are printed and gate nothing.
+
+| Figure (bench) | Specification | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|---|
+| Output power, dBm (chain) | at least 10 | 13.06 | 11.98 | 10.87 | 13.85 |
+| Drain efficiency with coil loss, % (chain) | at least 30 (40 stretch at tt) | 39.5 | 32.2 | 32.5 | 39.5 |
+| Total supply power, mW (chain) | at most 110 at tt | 67.3 | 59.4 | 49.3 | 82.9 |
+| Second harmonic at RFOUT, dBc (chain) | | -70.1 | -57.9 | -60.1 | -78.0 |
+| Carrier after wake-up, dBm (wake) | at least 10 | 12.99 | 11.80 | 10.40 | 13.83 |
+| EN to within 1 dB, ns (wake) | at most 150 (50 stretch) | 95.5 | 110.7 | 117.6 | 79.9 |
+| Largest nfet_01v8 terminal pair at 1.98 V, V (wake) | at most 1.98 | 1.934 | 1.964 | 1.907 | 1.900 |
+| Cascode drain-source at 1.98 V, V (wake) | at most 10.5 | 4.29 | 4.45 | 4.06 | 4.15 |
+| Cascode gate-source at 1.98 V, V (wake) | at most 5.5 | 1.67 | 1.60 | 1.68 | 1.68 |
+| Switch gates before SW_EN, V (wake) | at most 0.1 | 0.008 | 0.003 | 0.007 | 0.014 |
+| Power-down current, uA (powerdown) | at most 5 at ff_hot | 0.88 | 0.66 | 0.75 | 1.79 |
+| Held LO input against running level, mV (powerdown) | within 50 | -7.1 | -8.2 | +26.2 | -4.0 |
+| Bias settling after a 20 ns ramp, ns (startup) | at most 1000 | 30.3 | 66.3 | 65.3 | 25.8 |
+| Bias settling after a 1 ms ramp, ns (startup) | at most 1000 | 0 | 0 | 0 | 0 |
+| LO self-bias loop phase margin, deg (lo_loop) | at least 45 | 96.5 | 104.1 | 93.9 | 99.0 |
+| Transformer maximum available efficiency, % (xfmr) | at most 75.5 | 75.2 | 75.2 | 75.2 | 75.2 |
+
+Over 8 fixed-seed mismatch samples at tt the output power stays between 13.0 and 13.1 dBm (sigma
+0.03 dB), and the second harmonic's mean plus and minus 3 sigma spans -66.5 to -32.2 dBc. The worst
+nfet_01v8 pair is the drain of the first driver stage (xdut.xdriver.xn1_n), whose Miller kick rides
+100 to 120 mV above VDDD. A zero for the 1 ms ramp means that the bias current was already within 5 % of
+its conducting operating point when the ramp ended. The model, the sequencer's own bench and flow, and the
+drawn core are not built yet (see Open items).
 
 ## Running it
 
@@ -90,7 +118,31 @@ In power-down the LO buffer inputs are held at the trip point by the replica, VD
 node sit at VSS, the switch gates are clamped low, VCAS is pulled to VDD and the beta multiplier
 carries no current.
 
-X2_SECTION
+## Choice of X2
+
+burstamp/classef.py solves the ideal Class-E/F_X2 waveform (ideal switch, 50 % duty) for the figures
+of merit F_V, F_I, F_PI and F_C, and evaluates drain efficiency, gain and PAE by equations 2.57 to 2.59 of
+"Advanced Architectures for Efficient mm-Wave CMOS Wireless Transmitters". Its tests hold it to the
+Class-E values of that section and to the lowest X2 of 0.391. `make x2-sweep` takes r_on and the drain
+capacitance of one output stack from the device bench (8.13 ohm and 490 fF at tt, 12.8 ohm and 518 fF at
+ss_hot, so w0 r_on C_d is 0.061 and 0.102), and the drive power from the chain bench, then reruns the
+chain bench on transistors at tt and ss_hot with the centre-tap coil set for X2 from 0.45 to 3.
+
+![Waveform figures of merit against X2](doc/x2_figures_of_merit.png)
+
+![Drain efficiency and PAE against X2](doc/x2_efficiency.png)
+
+The equations give the switch alone. The transistor points also carry the transformer, whose model passes
+at most 75.3 %, and its DC coil loss. PAE on transistors takes the whole VDD power (LO buffer, drivers,
+bias) as the input power. The results are in doc/x2_sweep.csv and doc/x2_equations.csv, written by the
+sweep of this revision (schematic).
+
+The rule of the plan takes the highest PAE at tt among the points whose ss_hot drain efficiency is at
+least 35 %. No point reaches 35 % at ss_hot: the best is 32.6 % at X2 = 0.6, so the rule cannot be met
+and stands as a finding of the sweep. X2 = 0.6 (L_CT = 0.52 nH) has the highest ss_hot drain efficiency
+and, within 0.4 points, the highest PAE at tt, and it is kept. Above X2 = 1 both fall steadily, and at
+X2 = 2, near the reference's 2.4 GHz optimum, ss_hot drain efficiency is 26.6 %, below the
+specification's 30 %.
 
 ## Verification
 
