@@ -1,10 +1,5 @@
-"""Sweep of the second-harmonic reactance X2, by the equations and on transistors.
-
-The equations take r_on and the drain capacitance of the output stack from the device bench, and the
-drive power from the chain bench, at tt and ss_hot. The transistor sweep reruns the chain bench with the
-centre-tap coil changed. X2 is picked as the highest power-added efficiency at tt among the points whose
-drain efficiency at ss_hot is at least 35 %. Results, failures included, go to doc/x2_sweep.csv.
-"""
+"""X2 sweep by equations 2.57 to 2.59 of "Advanced Architectures for Efficient mm-Wave CMOS Wireless
+Transmitters" and by the chain bench on transistors, with the centre-tap coil changed."""
 
 import csv
 import math

@@ -1,7 +1,6 @@
-* out_xfmr: 2:1 output transformer, centre-tap coil and their kit capacitors
-* The coils are a lumped model placed outside the drawn core. Every series resistor sets Q = 10 at the
-* frequency at which that coil works, and also carries the DC drain current.
 .subckt out_xfmr DRAIN_P DRAIN_N RFOUT VDDPA VSS lct=0.52n
+* Each series resistor sets Q = 10 at the frequency its coil works at, and also carries the DC drain
+* current.
 .param w0 = {2*3.141592653589793*2.44e9}
 .param kab = 0.6
 .param lprim = 13n

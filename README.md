@@ -26,7 +26,8 @@ section 2.4).
 
 Every figure below comes from `signoff run signoff/burstamp.toml` on this revision, simulated on the
 schematic with estimated wire loads (no layout is drawn or extracted yet, and no figure comes from a
-model). The stress rows run at 1.98 V at every corner. Stretch rows are printed and gate nothing.
+model). That run ends `SIGNOFF OPEN`: every binding row is met, and what stays open is the parts not
+built yet. The stress rows run at 1.98 V at every corner. Stretch rows are printed and gate nothing.
 
 | Figure (bench) | Specification | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|---|
@@ -78,7 +79,7 @@ wake bench, its gate-level netlist for the powerdown bench and the probe list of
 
 | Block | File | Function |
 |---|---|---|
-| lo_buffer | cells/lo_buffer.spice | 100 ohm termination, 1.25 pF MIM coupling, a self-biased inverter per side (40 kohm feedback) on VDDD with its own thick-oxide header and footer, and a long-channel replica on VDD that holds the inputs at the trip point through 200 kohm in power-down |
+| lo_buffer | cells/lo_buffer.spice | 100 ohm termination, 1.25 pF MIM coupling, a self-biased inverter per side (40 kohm feedback) on VDDD with its own thick-oxide header and footer, and a replica on VDD (a long-channel pair in parallel with stacks of 0.15 um devices) that holds the inputs at the trip point through 200 kohm in power-down |
 | gate_driver | cells/gate_driver.spice | three inverters per side on VDDD, taper near 2.4, pfets 2.5 times the nfets |
 | pa_core | cells/pa_core.spice | VDDD headers (idle and run parts), 60 pF VDDD decoupling, the last stage gated by SW_EN through a NAND, 300 um nfet_01v8 switches under 900 um nfet_g5v0d10v5 cascodes, drain MIMs, switch-gate clamps and VCAS decoupling |
 | bias_gen | cells/bias_gen.spice | constant-gm beta multiplier on thick-oxide devices with a start-up kick, and VCAS from a cascode replica through a pfet source follower |
