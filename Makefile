@@ -1,6 +1,6 @@
 PYTHON ?= python3
 KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/bias_gen.spice \
+CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/pa_supply.spice cells/bias_gen.spice \
 	cells/out_xfmr.spice cells/burstamp_analog.spice
 CONFIG = signoff/burstamp.toml
 

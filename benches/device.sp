@@ -3,7 +3,8 @@ vvdd VDD 0 {vdd}
 
 * p side held on, n side held off, switches enabled
 xbias VCAS VDD 0 VDD bias_gen
-xcore VDDD 0 DRAIN_P DRAIN_N VCAS VDDD VDD 0 VDD VDD pa_core
+xcore VDDD 0 DRAIN_P DRAIN_N VCAS VDDD VDD 0 VDD pa_core
+xsupply VDDD VCAS VDD 0 VDD VDD pa_supply
 
 * 10 mA, near the mean drain current of one side
 idrain 0 DRAIN_P dc 10m

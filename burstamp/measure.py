@@ -212,6 +212,38 @@ def supply_vdd() -> float:
 
 
 CHAIN_CYCLES = 20
+CHAIN_SIDES = (("p", "v(xdut.drain_p)", "v(xdut.xcore.gate_p)"), ("n", "v(xdut.drain_n)", "v(xdut.xcore.gate_n)"))
+
+
+def duty_cycle(time, value, level, stop, cycles, f0=F0) -> float:
+    """Share of the window, whole cycles ending at `stop`, in which `value` lies above `level`."""
+    start = stop - cycles / f0
+    _window(time, start, stop)
+    grid = np.linspace(start, stop, int(cycles) * SAMPLES_PER_CYCLE * 16, endpoint=False)
+    high = np.interp(grid, time, value) > level
+    if high.all() or not high.any():
+        raise MeasureError(f"the signal never crosses {level:.3g} V in the window")
+    return float(np.mean(high))
+
+
+def voltage_at_turn_on(time, drain, gate, level, stop, cycles, f0=F0) -> float:
+    """Mean drain voltage at the gate's rising crossings of `level` within the window."""
+    start = stop - cycles / f0
+    _window(time, start, stop)
+    moments = []
+    after = start
+    while True:
+        try:
+            moment = crossing(time, gate, level, "rise", after=after)
+        except MeasureError:
+            break
+        if moment >= stop:
+            break
+        moments.append(moment)
+        after = moment
+    if len(moments) < cycles - 1:
+        raise MeasureError(f"the gate rises through {level:.3g} V {len(moments)} times in {cycles} cycles")
+    return float(np.mean(np.interp(moments, time, drain)))
 
 
 def chain():
@@ -220,6 +252,7 @@ def chain():
     stop = time[-1]
     vdd = supply_vdd()
     pout_dbm = carrier_dbm(time, record["v(rfout)"], stop, CHAIN_CYCLES)
+    earlier_dbm = carrier_dbm(time, record["v(rfout)"], stop - CHAIN_CYCLES / F0, CHAIN_CYCLES)
     h2_dbc = harmonic_dbc(time, record["v(rfout)"], stop, CHAIN_CYCLES)
     # source currents flow into the positive node, so a supplying source reads negative
     drain_w = -mean_power(time, np.full_like(time, vdd), record["i(vvddpa)"], stop, CHAIN_CYCLES)
@@ -227,12 +260,24 @@ def chain():
     if drain_w <= 0:
         raise MeasureError(f"the drain supply delivers no power ({drain_w:.3g} W)")
     pout_w = 1e-3 * 10 ** (pout_dbm / 10)
+
+    # switch turn-on at half the local rail
+    rail = mean_power(time, np.ones_like(time), record["v(xdut.vddd)"], stop, CHAIN_CYCLES)
+    zvs, duty = {}, {}
+    for side, drain, gate in CHAIN_SIDES:
+        zvs[side] = voltage_at_turn_on(time, record[drain], record[gate], rail / 2, stop, CHAIN_CYCLES)
+        duty[side] = 100 * duty_cycle(time, record[gate], rail / 2, stop, CHAIN_CYCLES)
+        print(f"side {side}: drain at turn-on {zvs[side]:.3f} V, gate duty cycle {duty[side]:.2f} %")
+
     figure("pout_dbm", pout_dbm)
+    figure("pout_drift_db", abs(pout_dbm - earlier_dbm))
     figure("drain_eff_pct", 100 * pout_w / drain_w)
     figure("supply_mw", 1e3 * (drain_w + core_w))
     figure("drain_mw", 1e3 * drain_w)
     figure("core_mw", 1e3 * core_w)
     figure("h2_dbc", h2_dbc)
+    figure("zvs_v", max(zvs.values()))
+    figure("duty_pct", max(duty.values(), key=lambda value: abs(value - 50)))
 
 
 WAKE_FINAL_CYCLES = 20

@@ -43,7 +43,7 @@ def write_config(benches):
     WORK.mkdir(parents=True, exist_ok=True)
     lines = ['include = "signoff/burstamp.limits.toml"', "",
              "[library]",
-             'cells = ["lo_buffer", "gate_driver", "pa_core", "bias_gen", "out_xfmr"]',
+             'cells = ["lo_buffer", "gate_driver", "pa_core", "pa_supply", "bias_gen", "out_xfmr"]',
              'schematic = "cells/{cell}.spice"', "",
              "[spice]",
              'include = ["$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"]']

@@ -9,9 +9,9 @@ xterm LO_P LO_N VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 * p side
 * 1.25 pF, about 20x the inverter gate load
 xcouple_p LO_P in_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-* 40 kohm, loop pole near 3 MHz with the coupling cap
-xfeedback_p OUT_P in_p VSS sky130_fd_pr__res_high_po w=0.35 l=40
-* 200 kohm, 5x the feedback resistor so the running bias stays with the buffer
+* 8.1 kohm, a 10 ns self-bias time constant with the coupling cap
+xfeedback_p OUT_P in_p VSS sky130_fd_pr__res_high_po w=0.35 l=7.2
+* 200 kohm, 25x the feedback resistor so the running bias stays with the buffer
 xhold_p hold in_p VSS sky130_fd_pr__res_high_po w=0.35 l=200
 * under 300 ohm at ss_cold, the decoupling cap supplies the edge current
 xhead_p rail_p enable_b VDDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=25 as=27.5 pd=110 ps=121
@@ -26,7 +26,7 @@ xdecouple_p rail_p foot_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * n side
 xcouple_n LO_N in_n sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xfeedback_n OUT_N in_n VSS sky130_fd_pr__res_high_po w=0.35 l=40
+xfeedback_n OUT_N in_n VSS sky130_fd_pr__res_high_po w=0.35 l=7.2
 xhold_n hold in_n VSS sky130_fd_pr__res_high_po w=0.35 l=200
 xhead_n rail_n enable_b VDDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=25 as=27.5 pd=110 ps=121
 xp_n OUT_N in_n rail_n VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9

@@ -210,3 +210,38 @@ def test_nan_in_the_record_fails(tmp_path):
     path = write_raw(tmp_path / "r.raw", ["time", "v(a)"], [[0, 1], [1e-9, np.nan]])
     with pytest.raises(MeasureError, match="NaN"):
         measure.read_raw(path)
+
+
+def square(time, duty, phase=0.0, high=1.5):
+    position = np.mod(time * F0 + phase, 1.0)
+    return np.where(position < duty, high, 0.0)
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.55])
+def test_duty_cycle_of_a_known_square_wave(duty):
+    time = uneven_time(30 * PERIOD, step=1e-12)
+    value = square(time, duty)
+    assert measure.duty_cycle(time, value, 0.75, time[-1], 20) == pytest.approx(duty, abs=0.003)
+
+
+def test_duty_cycle_of_a_flat_signal_fails():
+    time = uneven_time(30 * PERIOD)
+    with pytest.raises(MeasureError, match="never crosses"):
+        measure.duty_cycle(time, np.full_like(time, 0.2), 0.75, time[-1], 20)
+
+
+@pytest.mark.parametrize("low, high", [(0.3, 2.1), (2.1, 0.3)])
+def test_drain_voltage_at_turn_on_either_way_round(low, high):
+    # the drain sits at `low` for a tenth of a cycle either side of each gate rise
+    time = uneven_time(30 * PERIOD, step=1e-12)
+    gate = square(time, 0.5, phase=0.25)
+    position = np.mod(time * F0 + 0.25, 1.0)
+    drain = np.where((position < 0.1) | (position > 0.9), low, high)
+    measured = measure.voltage_at_turn_on(time, drain, gate, 0.75, time[-1], 20)
+    assert measured == pytest.approx(low, abs=0.05)
+
+
+def test_turn_on_of_a_gate_that_never_rises_fails():
+    time = uneven_time(30 * PERIOD)
+    with pytest.raises(MeasureError, match="rises"):
+        measure.voltage_at_turn_on(time, np.ones_like(time), np.zeros_like(time), 0.75, time[-1], 20)
