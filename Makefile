@@ -3,10 +3,13 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/pa_supply.spice cells/bias_gen.spice \
 	cells/out_xfmr.spice cells/burstamp_analog.spice
 CONFIG = signoff/burstamp.toml
+CORE_CONFIG = signoff/pa_core.toml
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim synth probes test pytest signoff typical x2-sweep clean
+.PHONY: all cosim synth probes layout extract test pytest signoff typical x2-sweep clean
 
-all: cosim synth probes
+all: cosim synth probes layout extract
 
 cosim: build/cosim/wake_seq_cosim.so
 
@@ -33,20 +36,44 @@ build/gen/wake_probes.inc: $(CELLS) burstamp/probes.py
 	mkdir -p build/gen
 	$(PYTHON) -m burstamp.probes $@ $(CELLS)
 
+layout: build/layout/pa_core.gds doc/pa_core_layout.png
+
+build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/pa_core.py $@
+
+# the picture is committed, so it is remade only when the layout changes
+doc/pa_core_layout.png: build/layout/pa_core.gds layout/pa_core_png.py
+	klayout -zz -r layout/pa_core_png.py -rd gds=$< -rd png=$@
+
+extract: build/extract/pa_core.spice
+
+# Magic exits 0 on a failed read, so the netlist itself is checked
+build/extract/pa_core.magic.spice: build/layout/pa_core.gds layout/pa_core_extract.tcl
+	rm -rf build/extract && mkdir -p build/extract
+	cd build/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core_extract.tcl > magic.log 2>&1
+	grep -q "^.subckt pa_core" $@
+
+build/extract/pa_core.spice: build/extract/pa_core.magic.spice cells/pa_core.spice burstamp/fingers.py
+	$(PYTHON) -m burstamp.fingers $< cells/pa_core.spice $@ --source build/layout/pa_core.gds
+
 test: all
-	$(PYTHON) -m pytest -q tests; tests=$$?; signoff run $(CONFIG); verdict=$$?; exit $$(( tests || verdict ))
+	$(PYTHON) -m pytest -q tests; tests=$$?; \
+	signoff run $(CONFIG); macro=$$?; \
+	signoff run $(CORE_CONFIG); core=$$?; \
+	exit $$(( tests || macro || core ))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); macro=$$?; signoff run $(CORE_CONFIG); core=$$?; exit $$(( macro || core ))
 
 typical: all
 	signoff sim $(CONFIG) chain --corner tt --samples 0
 	signoff sim $(CONFIG) wake --corner tt
 
-x2-sweep: all
+x2-sweep:
 	$(PYTHON) -m burstamp.x2sweep
 
 clean:

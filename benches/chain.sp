@@ -17,7 +17,7 @@ rload RFOUT 0 50
 
 .save v(rfout) i(vvdd) i(vvddpa) v(xdut.vddd) v(xdut.drain_p) v(xdut.drain_n) v(xdut.xcore.gate_p) v(xdut.xcore.gate_n)
 .options method=gear
-.tran 1p 100n 0 2p
+.tran 1p 60n 0 2p
 
 .control
 run

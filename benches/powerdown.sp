@@ -28,19 +28,28 @@ xdut VDD VDDPA 0 LO_P LO_N RFOUT BIAS_EN DRV_EN SW_EN burstamp_analog
 rload RFOUT 0 50
 
 .save i(vvdd) i(vvddpa) v(bias_en) v(drv_en) v(sw_en) v(xdut.xbuffer.in_p) v(xdut.xbuffer.in_n)
-.options method=gear
+.options method=gear klu
 
+* The buffer input starts about 90 mV above its running level, because VDDD drops once the switches
+* run, and settles with about 9 ns at ss_cold. Its last 24-cycle mean still moves 4 mV there at 45 ns,
+* and the measurement fails above 5 mV. Only that mean is needed, so the step tolerance is relaxed for
+* the running reference (trtol 20), which moved it 0.4 mV at ff_hot for a fifth fewer steps.
+* The idle current repeats every clock cycle and settles within about 40 ns, so the last clock cycle of
+* the power-down record is averaged. At ff_hot with 5 ps steps that cycle read 1.763 uA, and the eight
+* cycles ending at 150 ns 1.761 uA. With 20 ps steps it reads 1.729 uA, against 1.711 uA with 2 ps steps.
 .control
+option trtol=20
 alter vforce_bias dc = $&supply
 alter vforce_drive dc = $&supply
 alter vforce_switch dc = $&supply
-tran 1p 30n 0 2p
+tran 1p 45n 0 10p
 write running.raw
 reset
+option trtol=7
 alter vforce_bias dc = 0
 alter vforce_drive dc = 0
 alter vforce_switch dc = 0
-tran 1p 150n 0 5p
+tran 1p 56.25n 0 20p
 write powerdown.raw
 .endc
 .end

@@ -280,6 +280,49 @@ def chain():
     figure("duty_pct", max(duty.values(), key=lambda value: abs(value - 50)))
 
 
+CORE_CYCLES = 20
+
+
+def subckt_default(path, subckt, parameter) -> str:
+    """Default of `parameter` on the .subckt line of `subckt`, as written."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    for line in lines:
+        words = line.lower().split()
+        if words[:2] == [".subckt", subckt.lower()]:
+            for word in words[2:]:
+                key, _, value = word.partition("=")
+                if key == parameter.lower() and value:
+                    return value
+            raise MeasureError(f"{path}: {subckt} has no default {parameter}")
+    raise MeasureError(f"{path}: no subcircuit {subckt}")
+
+
+def core():
+    # the core deck takes the transformer's own lct, which must be the one the macro passes
+    macro_lct = subckt_default("cells/burstamp_analog.spice", "burstamp_analog", "lct")
+    own_lct = subckt_default("cells/out_xfmr.spice", "out_xfmr", "lct")
+    if macro_lct != own_lct:
+        raise MeasureError(f"out_xfmr defaults to lct={own_lct} where burstamp_analog uses lct={macro_lct}")
+
+    record = read_raw(run_dir() / "core.raw")
+    time = record.time
+    stop = time[-1]
+    vdd = supply_vdd()
+    pout_dbm = carrier_dbm(time, record["v(rfout)"], stop, CORE_CYCLES)
+    earlier_dbm = carrier_dbm(time, record["v(rfout)"], stop - CORE_CYCLES / F0, CORE_CYCLES)
+    drain_w = -mean_power(time, np.full_like(time, vdd), record["i(vvddpa)"], stop, CORE_CYCLES)
+    if drain_w <= 0:
+        raise MeasureError(f"the drain supply delivers no power ({drain_w:.3g} W)")
+
+    figure("pout_dbm", pout_dbm)
+    figure("pout_drift_db", abs(pout_dbm - earlier_dbm))
+    figure("drain_eff_pct", 100 * 1e-3 * 10 ** (pout_dbm / 10) / drain_w)
+    figure("drain_mw", 1e3 * drain_w)
+
+
 WAKE_FINAL_CYCLES = 20
 
 
@@ -340,8 +383,9 @@ def wake():
 
 
 CLOCK_PERIOD = 1 / 64e6
-POWERDOWN_CLOCK_CYCLES = 8
+POWERDOWN_CLOCK_CYCLES = 1
 RUNNING_LO_CYCLES = 24
+RUNNING_SETTLED_V = 0.005
 LO_INPUTS = ("xdut.xbuffer.in_p", "xdut.xbuffer.in_n")
 
 
@@ -351,34 +395,62 @@ def mean_over(time, value, start, stop):
     return float(np.trapezoid(np.interp(grid, time, value), grid) / (stop - start))
 
 
+def running_integral(time, value):
+    return np.concatenate([[0.0], np.cumsum(np.diff(time) * (value[1:] + value[:-1]) / 2)])
+
+
+def clock_mean(time, value, stop, cycles, clock_period=CLOCK_PERIOD, f0=F0) -> float:
+    """Mean over whole clock cycles ending at `stop` of the mean of `value` over one carrier cycle.
+
+    A clock cycle holds 38.125 carrier cycles, so a plain mean over one clock cycle would keep part of a
+    carrier cycle. The integrals run over the record's own points, so that current spikes keep their charge.
+    """
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("the window must hold a whole number of clock cycles")
+    carrier = 1 / f0
+    start = stop - cycles * clock_period
+    _window(time, start - carrier, stop)
+    twice = running_integral(time, running_integral(time, value))
+    ends = np.interp([stop, start, stop - carrier, start - carrier], time, twice)
+    return float((ends[0] - ends[1] - ends[2] + ends[3]) / (carrier * (stop - start)))
+
+
 def powerdown():
     running = read_raw(run_dir() / "running.raw")
     held = read_raw(run_dir() / "powerdown.raw")
     vdd = supply_vdd()
 
     stop = held.time[-1]
-    start = stop - POWERDOWN_CLOCK_CYCLES * CLOCK_PERIOD
+    start = stop - POWERDOWN_CLOCK_CYCLES * CLOCK_PERIOD - 1 / F0
     for enable in ("v(bias_en)", "v(drv_en)", "v(sw_en)"):
         level = float(np.max(held[enable][held.time >= start]))
         if level > 0.1 * vdd:
             raise MeasureError(f"{enable} reaches {level:.3f} V in the power-down window; the sequencer is not idle")
-    current = -(mean_over(held.time, held["i(vvdd)"], start, stop) + mean_over(held.time, held["i(vvddpa)"], start, stop))
+    supplies = ("i(vvdd)", "i(vvddpa)")
+    current = -sum(clock_mean(held.time, held[name], stop, POWERDOWN_CLOCK_CYCLES) for name in supplies)
 
+    # the held level is compared with a running level that has stopped moving
     running_stop = running.time[-1]
-    running_start = running_stop - RUNNING_LO_CYCLES / F0
+    window = RUNNING_LO_CYCLES / F0
     errors = []
     for node in LO_INPUTS:
-        level_running = mean_over(running.time, running[f"v({node})"], running_start, running_stop)
-        level_held = mean_over(held.time, held[f"v({node})"], start, stop)
+        trace = running[f"v({node})"]
+        level_running = mean_over(running.time, trace, running_stop - window, running_stop)
+        level_before = mean_over(running.time, trace, running_stop - 2 * window, running_stop - window)
+        if abs(level_running - level_before) > RUNNING_SETTLED_V:
+            raise MeasureError(f"{node} moved {1e3 * (level_running - level_before):.1f} mV between the last two "
+                               "running windows; the running reference has not settled")
+        level_held = clock_mean(held.time, held[f"v({node})"], stop, POWERDOWN_CLOCK_CYCLES)
         errors.append(level_held - level_running)
-        print(f"{node}: running {level_running:.4f} V, held {level_held:.4f} V")
+        print(f"{node}: running {level_running:.4f} V ({1e3 * (level_running - level_before):+.2f} mV over the "
+              f"last window), held {level_held:.4f} V")
     worst = max(errors, key=abs)
     figure("idd_ua", 1e6 * current)
     figure("lo_hold_error_mv", 1e3 * abs(worst))
     figure("lo_hold_offset_mv", 1e3 * worst)
 
 
-BENCHES = {"chain": chain, "wake": wake, "powerdown": powerdown}
+BENCHES = {"chain": chain, "core": core, "wake": wake, "powerdown": powerdown}
 
 
 def main(argv=None):

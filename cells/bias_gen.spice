@@ -34,19 +34,20 @@ xbias_p pbias pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=16 ad=24 as
 cwire_pbias pbias VSS 20f
 
 * cascode replica
-* about 27 uA down the resistor and 18 uA to the level shift at tt
+* The long resistor lifts the replica until its source device leaves saturation, so VCAS sits about
+* 50 mV under VDD at every corner and the cascodes get the most overdrive the supply allows.
 xrep_src replica pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=72 l=1 nf=12 ad=18 as=21 pd=78 ps=91
-xrep_res replica rep_diode VSS sky130_fd_pr__res_high_po w=1.41 l=116
+xrep_res replica rep_diode VSS sky130_fd_pr__res_high_po w=1.41 l=300
 * same 0.5 um length as the cascodes
 xrep_diode rep_diode rep_diode VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.5 as=5 pd=11 ps=22
 
 * level shift and follower
-* body at VDD, shared with xout_follow so that the two shifts match
+* body at VDD like xout_follow
 xshift_p shift shift replica VDD sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=2.5 as=5 pd=11 ps=22
 xshift_n shift ngate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=2.5 as=5 pd=11 ps=22
-* 8x the level shift, about 120 uA at tt for the 14 pF load
-xout_follow VSS shift VCAS VDD sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=16 ad=20 as=22.5 pd=88 ps=99
-xout_src VCAS pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=192 l=1 nf=32 ad=48 as=51 pd=208 ps=221
+* 4x the level shift and run at a higher current density, so VCAS sits above the replica
+xout_follow VSS shift VCAS VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=8 ad=10 as=12.5 pd=44 ps=55
+xout_src VCAS pbias VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=384 l=1 nf=64 ad=96 as=99 pd=416 ps=429
 * estimated wire load
 cwire_vcas VCAS VSS 50f
 

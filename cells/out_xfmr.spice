@@ -1,9 +1,9 @@
-.subckt out_xfmr DRAIN_P DRAIN_N RFOUT VDDPA VSS lct=0.52n
+.subckt out_xfmr DRAIN_P DRAIN_N RFOUT VDDPA VSS lct=0.3401n
 * Each series resistor sets Q = 10 at the frequency its coil works at, and also carries the DC drain
 * current.
 .param w0 = {2*3.141592653589793*2.44e9}
 .param kab = 0.6
-.param lprim = 13n
+.param lprim = 8.5467n
 .param lhalf = {lprim/(2*(1+kab))}
 .param lsec = {lprim/4}
 
@@ -26,8 +26,8 @@ kn_sec lhalf_n lsec {0.7*sqrt((1+kab)/2)}
 lct VDDPA ct_coil {lct}
 rct ct_coil CT {2*w0*lct/10}
 
-* secondary tuning, 0.9 pF
-xcsec RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+* secondary tuning, 1.06 pF
+xcsec RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=22.80 l=22.80
 
 * VDDPA decoupling, 22 pF, so the tap sees an AC ground at 2f0 whatever the package does
 xcdec VDDPA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=12 m=12

@@ -15,10 +15,13 @@ xheader VDDD drv_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=4
 xrun_off_p1 run_off DRV_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
 * strong pull-up, so the run header is off before the last stage stops
 xrun_off_p2 run_off SW_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 ad=12 as=15 pd=56 ps=70
-xrun_off_n1 run_off DRV_EN run_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
-xrun_off_n2 run_stack SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
-* 700 um more, about 160 mV at full driver load
-xheader_run VDDD run_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=700 l=0.5 nf=70 ad=175 as=180 pd=735 ps=756
+* weak pull-down, so the run header turns on over about 10 ns and VDDD does not overshoot while it
+* is still charging through the idle header
+xrun_off_n1 run_off DRV_EN run_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+xrun_off_n2 run_stack SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
+* 1200 um more, which keeps VDDD near 1.51 V at 1.62 V and ss_cold so the drivers still switch every
+* cycle, and near 1.88 V at 1.98 V
+xheader_run VDDD run_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=300 as=305 pd=1260 ps=1281
 
 * VDDD discharge and decoupling
 * empties the 60 pF in about 20 ns

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reading and arithmetic. A second reading of the plan
-and the specification added three cases (SR1 to SR3). Every finding below is either fixed in the design
-or held open, and each names the test or run that covers it. Rows and benches are those of
-``signoff/burstamp.toml``.
+and the specification added three cases (SR1 to SR3). The first circuit was then reviewed as built, from
+its clean-clone sign-off run and chain runs to 200 ns with the drain nodes saved (RV1 to RV6), and the
+revised plan (the pa_core and pa_supply split, the fundamental load, the steady-state rule, the core bench,
+the CPU budget and the layout) was read once more for faults between its parts (DR12 to DR16). Every
+finding below is either fixed in the design or held open, and each names the test or run that covers it.
+Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +111,76 @@ or held open, and each names the test or run that covers it. Rows and benches ar
        and final supply, and the run prints no figure when the current never reaches it.
      - Rows startup_fast_ramp and startup_slow_ramp; the planted fault startup_open, which leaves the
        start-up branch unconnected.
+   * - RV1
+     - high
+     - The chain bench read before steady state. At ss_hot the 20 cycles that end at 60 ns gave
+       10.87 dBm where the same deck run to 200 ns gave 10.47 dBm, because the LO self-bias settled with
+       40 kohm and 1.25 pF (50 ns).
+     - Self-bias time constant near 10 ns (DR14). The chain bench prints the change of output power
+       between its last two 20-cycle windows.
+     - Row chain_steady (under 0.05 dB at every corner); a long chain run recorded against the bench's
+       own length in the failures list.
+   * - RV2
+     - high
+     - No zero-voltage switching. At tt the drain sat at 2.23 V when the switch gate crossed VDDD/2,
+       each drain saw (0.40 + j0.53)/(w0 C_d) where X2 = 0.6 wants (0.299 + j0.440), and the switch
+       stage lost 16.0 of 50.4 mW.
+     - The fundamental load is solved with X2 at every sweep point (DR15), and the cascode's bias,
+       width and ratio to the switch are tuned with it.
+     - The chain bench prints zvs_v; make x2-sweep with retuned points; row drain_eff at every corner.
+   * - RV3
+     - medium
+     - Duty cycle at the switch gates of 52.8 % at tt and 55.0 % at ss_hot.
+     - Driver and last-stage ratios balanced at every corner.
+     - The chain bench prints duty_pct at every corner.
+   * - RV4
+     - medium
+     - The transformer passed 68.5 % at the carrier at tt against 75.2 % at its best termination.
+     - Follows from the retuned load.
+     - Row xfmr_max_efficiency; the loss breakdown in the README.
+   * - RV5
+     - medium
+     - Each powerdown run took 850 to 930 s, the longest path of CI.
+     - Fewer whole clock cycles averaged, after a shorter running reference.
+     - CI wall time printed by .ci/run; rows powerdown_current and lo_bias_hold.
+   * - RV6
+     - low
+     - The pending list had no key for the datasheet.
+     - Key added until the datasheet exists.
+     - signoff/pending.
+   * - DR12
+     - high
+     - signoff simulates Magic's extraction finger by finger, so the macro grows from about 150 to about
+       580 transistors and chain and wake would take about 550 s and 2300 s.
+     - The benches simulate the project's own extracted netlist, with each schematic device's fingers
+       merged back into one instance and every capacitor that Magic found kept.
+     - signoff's LVS and capacitance checks on that netlist (``extracted`` key); chain and wake timed on
+       it.
+   * - DR13
+     - high
+     - The CPU table left out the model bench's own runs and its planted fault, and the powerdown bench
+       had no way to its budget.
+     - The model fits core bench runs, the model-moving fault is caught by the pout row, and powerdown
+       averages fewer cycles.
+     - CI wall time printed by .ci/run. The model bench is not built yet (signoff/pending).
+   * - DR14
+     - medium
+     - A 0.05 dB drift limit between windows 8.2 ns apart lets 0.28 dB of error through with a 50 ns time
+       constant.
+     - Feedback resistor of 8.1 kohm with the coupling capacitor kept at 1.25 pF, about 10 ns. The
+       feedback resistor carries no current in power-down, so the hold is unchanged.
+     - Row chain_steady; lo_loop rerun (row lo_buffer_stability); row lo_bias_hold.
+   * - DR15
+     - medium
+     - Retuning L_P moves X2, the sweep held L_P at 13 nH, and a second load solution near 19 nH passes
+       only 33 %. The retuned DC current and coil loss had no budget line.
+     - L_CT, L_P, the secondary capacitor and the drain MIM are solved together at each point, on the
+       solution near 9 nH, and the budget lines are restated in the README.
+     - make x2-sweep; rows supply_power, pout and the stress rows at every corner.
+   * - DR16
+     - medium
+     - The kit's transistor models have no gate resistance and the extraction is capacitance only, so
+       switch fingers contacted at one end (8.9 ohm per side) would slow the switch edges unseen.
+     - Every switch and cascode finger is contacted at both ends, and the gate path is held under 3 ohm
+       per side by hand estimate.
+     - Layout notes in the README; row core_drain_eff and drain_eff on the extracted core.

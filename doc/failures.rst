@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and the fix that was kept.
-Every figure is from a schematic simulation. Each entry names its run: a block's own scratch bench (the
+Each figure is from a schematic simulation unless the entry says it comes from the extracted core. Each entry names its run: a block's own scratch bench (the
 block alone, loaded by its next stage), or a bench of signoff/burstamp.toml run by `signoff sim` or
 `signoff run` at the corner given.
 
@@ -59,12 +59,81 @@ nfet_01v8 longer than 16 um
    In replica scratch runs, at 20 um the ss_cold model stops with "Pclm is not positive", and at 24 um no
    bin is found. Longer devices are drawn as 16 um devices in series.
 
+Self-bias loop gain lost at ss_cold with 8.1 kohm
+   With the feedback resistor cut from 40 kohm to 8.1 kohm for a 10 ns self-bias, the lo_loop bench at
+   ss_cold stopped with the loop gain below unity at 10 kHz (schematic). The loop gain is about the
+   inverter's gm times the feedback resistor, and at ss_cold the inverter sits in weak inversion, so it fell
+   with the resistor (10.8 dB at 40 kohm, 5.0 dB at 20 kohm, below 0 dB at 12 kohm in scratch runs). The
+   inverter is three times wider (96 and 24 um), which gives 6.6 dB and 115 deg at ss_cold with 8.1 kohm.
+
+Stacked replica off by 100 mV at ss_cold
+   After the feedback resistor was cut, the running level no longer sat a sixth of the way towards the
+   replica's, and the powerdown bench read the held input 34 to 90 mV above the running level (tt, ss_cold,
+   ss_hot, ff_hot, schematic). The stacks of minimum devices read about 100 mV higher at ss_cold than at
+   tt against the running level. A scaled copy of the buffer as replica read +66 mV at ss_cold and a
+   divider that copies the VDDD drop left triode at ss_cold (DC scratch decks). The replica is now a long,
+   weak pfet behind a small thick-oxide header, against the long nfet pair, for 0.22 uA at ff_hot.
+
+Buffer header left at its old width
+   With the inverter widened three times but its own header and footer not, the header drop doubled (tt
+   34 to 65 mV, ss_hot 48 to 95 mV) and the running level at ss_hot still moved 6.3 mV in the last window
+   of the powerdown bench, which then gave no figure. Header and footer are twice as wide now.
+
+Running reference of 30 ns not settled
+   In the powerdown bench at ss_cold the buffer input still moved 18.6 mV per 24-cycle window at the end of
+   the 30 ns running reference, because VDDD drops once the switches run. The reference runs 45 ns and the
+   measurement fails when the level moves more than 5 mV in its last window.
+
 Duty cycle of 54 % at ss_cold
    In a lo_buffer scratch transient at ss_cold, with a pfet to nfet ratio of 3 the trip point sat below
    VDDD/2. The ratio is 4.
 
 Gate driver and output core
 ---------------------------
+
+Drain never near zero at turn-on after the load retune
+   Tuning L_P, the secondary capacitor and L_CT to the Class-E/F2 load of X2 = 0.6 alone (8.9 nH, 1.14 pF,
+   0.75 nH) reproduced the review's 13.52 dBm and 40.1 % at tt and 10.52 dBm and 32.1 % at ss_hot in chain
+   runs to 100 ns (schematic), and the drain still sat at 1.45 V when the switch turned on. VCAS was raised
+   to about 50 mV under VDD (bias_gen), which gave 41.1 % at tt and 34.7 % at ss_hot, and X2 = 0.5 was
+   picked from the retuned sweep.
+
+Load tuned for a larger drain capacitance
+   Tuning the load for 1.15 and 1.3 times the small-signal drain capacitance lowered efficiency to 37.4 %
+   and 32.2 % at tt and raised the drain at turn-on to 2.19 V (chain, tt and ss_hot, schematic). The load is
+   tuned for the small-signal value.
+
+Switch of 400 um
+   At ss_cold the switch gates stopped swinging fully on alternate cycles, the duty cycle reached 67 % and
+   the drift row failed with 0.057 dB at 60 ns (chain, schematic). The switches stay at 300 um. This run
+   also gave the lowest switch-stage loss at tt, 18.4 mW for both sides.
+
+Switch-stage loss over 10 mW at tt
+   The plan asked for under 10 mW in the switch stage at tt. Three attempts on the schematic (VCAS raised,
+   the 400 um switch, the cascode at 1000 um with a small drain MIM at X2 = 0.6) and the X2 = 0.5 retune
+   gave 19.6 mW for both sides at best with the kept switch (13.2 mW in the cascodes, 5.7 mW in the
+   switches, chain at tt on a scratch copy with current probes). The drain is still at 1.6 V at turn-on at
+   tt. This target stays unmet.
+
+Switch gates stuck high at ss_cold after extraction
+   With the drawn core extracted, the chain at ss_cold read 12.0 dBm and 18 % efficiency: the NAND output
+   reached only 1.02 V of a 1.47 V VDDD, and the switch gates swung between 0.89 and 1.55 V, so the
+   switches never turned off. The layout adds 141 fF to each switch gate and 61 fF to each NAND output.
+   Larger NAND pfets, a larger driver chain and pfets 3.5 times the nfets each moved the failure to an
+   earlier stage, which then skipped cycles (chain at ss_cold, extracted). The cause was the 155 mV that the
+   700 um run header dropped at 1.62 V and ss_cold. The run header is 1200 um, which puts VDDD at about
+   1.51 V there, with the driver's second and third stages twice as wide.
+
+VDDD overshoot when the run header turned on
+   In the wake bench at ss_cold and 1.98 V, VDDD was still charging through the idle header when SW_EN rose,
+   and the run header then lifted it to 1.93 V within 6 ns, 50 mV over its steady level. The LO buffer
+   outputs and the NAND outputs reached 2.015 V. The run header's pull-down is four times weaker, so it
+   turns on over about 10 ns and VDDD rises from below. The worst pair is then 1.966 V (extracted core).
+
+Duty cycle of 62 % at ss_cold
+   The duty cycle at the switch gates was 62.6 % at ss_cold with 51 % at tt (chain, schematic). A
+   stronger last-stage nfet was kept. A larger NAND with a larger third driver stage, and larger NAND and
+   second-stage pfets, each cost the ss_cold gate edges. The wider run header above brought it to 47.7 %.
 
 Decoupling 33 times smaller than drawn
    The kit's cap_mim_m3_1 uses its mult parameter only in the mismatch term, so mult=33 simulated one
@@ -112,6 +181,44 @@ Two-stage driver with a taper of 4.3
    and drain efficiency 29 %. Three stages with a taper near 2.4 and pfets 2.5 times the nfets replaced
    it.
 
+Layout
+------
+
+Gate bars of the small devices floating
+   The gate bars of the small devices ran only to the end of their drain and source bars, so their gates
+   floated and LVS reported a pa_core input short of one gate. Each bar now runs over its own extent.
+
+Centre-line bars drawn towards the axis
+   The bars of the devices on the centre line were drawn towards the axis instead of out to the trunks,
+   which left via2 with no met2 below it (928 via2.4a and 32 met3.4 errors in Magic's full rules). They run
+   out to the trunks.
+
+Contact arrays rounded cut by cut
+   Rounding each cut of an array to the 5 nm grid on its own gave 0.165 um spacings (licon.2, mcon.2). The
+   array origin is rounded once.
+
+Poly end caps cut short
+   Moving the poly bus to 0.075 um from the diffusion also shortened the free top ends of the small devices
+   (155 poly.8 errors). The end caps are drawn in full.
+
+Met4 VSS strap shorting the outer bars
+   The met4 bars of the outer column crossed the full-width met4 VSS strap, so en_d and last_in merged with
+   VSS in LVS. The strap is 3 um wide there and widens to 8 um only under the switches.
+
+Met3 landing pads under the minimum area
+   0.6 by 0.34 um met3 pads failed the met3 area rule. They are 0.75 um.
+
+Junction booked twice on a shorted dummy
+   On a dummy finger whose drain and source share a net, Magic books the whole net's junction on its
+   source, 144 um2 on mid_p. Merged into the cascode it doubled the middle node's junction to 283.5 um2. The
+   merge drops the dummy's source junction, which leaves 139.5 um2 against 144 um2 drawn.
+
+Drain strap capacitance
+   The first layout put 257 fF on each drain, most of it between neighbouring drain and source strips of
+   the cascode and a 72 um met5 strap over a tall column. Two rows of finger slots, a 24 um strap above the
+   MIM and three drain and three source bars per cascode brought it to 190 fF at 90 fingers (213 fF at
+   100 fingers, extracted).
+
 Benches and measurements
 ------------------------
 
@@ -148,3 +255,17 @@ Sweep gain set against the whole drive
    The first equation sweep of make x2-sweep set one side's drain capacitance against the drive power of
    both sides, which halved the gain of equation 2.58. The drive power is now split between the sides; the
    recorded sweep was made after the fix.
+
+Idle current depends on the time step
+   In scratch powerdown decks at ff_hot the clock cycle ending at 56.25 ns read 1.711 uA with 2 ps steps,
+   1.763 uA with 5 ps, 1.799 uA with 10 ps, 1.729 uA with 20 ps and 1.573 uA with 40 ps (gear), and 1.617
+   and 1.513 uA with the trapezoidal method at 10 and 20 ps. The spread is charge error from the LO and
+   clock edges. Gear with a 20 ps limit is kept, 1.1 % from the 2 ps reading.
+
+Sweep points that miss a row recorded as failed
+   signoff exits 1 when a row is missed, and make x2-sweep took that as a failed simulation. Points that
+   only miss a row of the specification are recorded with the rows they miss.
+
+Stale probe list after the pa_supply split
+   The wake post failed on a node of pa_supply because build/gen/wake_probes.inc predated the split.
+   make remakes it from every cell file.

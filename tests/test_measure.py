@@ -245,3 +245,157 @@ def test_turn_on_of_a_gate_that_never_rises_fails():
     time = uneven_time(30 * PERIOD)
     with pytest.raises(MeasureError, match="rises"):
         measure.voltage_at_turn_on(time, np.ones_like(time), np.zeros_like(time), 0.75, time[-1], 20)
+
+
+def figures_printed(text):
+    found = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            found[name] = float(value)
+    return found
+
+
+def core_run(tmp_path, monkeypatch, rfout, current, macro_lct="0.75n", own_lct="0.75n", vdd=1.8, time=None):
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    (cells / "burstamp_analog.spice").write_text(
+        f".subckt burstamp_analog VDD VDDPA VSS RFOUT lct={macro_lct}\n.ends burstamp_analog\n")
+    (cells / "out_xfmr.spice").write_text(f".subckt out_xfmr DRAIN_P DRAIN_N RFOUT VDDPA VSS lct={own_lct}\n.ends\n")
+    run = tmp_path / "run"
+    run.mkdir()
+    write_raw(run / "core.raw", ["time", "v(rfout)", "i(vvddpa)"], np.column_stack([time, rfout, current]))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(run))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    measure.core()
+
+
+def test_core_figures_of_a_known_carrier(tmp_path, monkeypatch, capsys):
+    time = uneven_time(45 * PERIOD)
+    current = -0.05 + tone(time, 0.02, order=2)
+    core_run(tmp_path, monkeypatch, tone(time, 2.0), current, time=time)
+    found = figures_printed(capsys.readouterr().out)
+    assert found["pout_dbm"] == pytest.approx(dbm(2.0), abs=0.01)
+    assert found["drain_mw"] == pytest.approx(90.0, rel=1e-3)
+    assert found["drain_eff_pct"] == pytest.approx(100 * 0.04 / 0.09, abs=0.05)
+    assert found["pout_drift_db"] < 0.01
+
+
+@pytest.mark.parametrize("earlier, last", [(1.0, 1.1), (1.1, 1.0)])
+def test_core_drift_either_way_round(tmp_path, monkeypatch, capsys, earlier, last):
+    time = uneven_time(45 * PERIOD)
+    boundary = time[-1] - measure.CORE_CYCLES * PERIOD
+    rfout = np.where(time < boundary, earlier, last) * tone(time, 1.0)
+    core_run(tmp_path, monkeypatch, rfout, np.full_like(time, -0.05), time=time)
+    found = figures_printed(capsys.readouterr().out)
+    assert found["pout_drift_db"] == pytest.approx(20 * math.log10(1.1), abs=0.01)
+    assert found["pout_dbm"] == pytest.approx(dbm(last), abs=0.01)
+
+
+def test_core_with_the_supply_current_reversed_fails(tmp_path, monkeypatch):
+    time = uneven_time(45 * PERIOD)
+    with pytest.raises(MeasureError, match="no power"):
+        core_run(tmp_path, monkeypatch, tone(time, 2.0), np.full_like(time, 0.05), time=time)
+
+
+def test_core_record_shorter_than_two_windows_fails(tmp_path, monkeypatch):
+    time = uneven_time(30 * PERIOD)
+    with pytest.raises(MeasureError, match="too short"):
+        core_run(tmp_path, monkeypatch, tone(time, 2.0), np.full_like(time, -0.05), time=time)
+
+
+def test_core_with_a_transformer_unlike_the_macro_fails(tmp_path, monkeypatch):
+    time = uneven_time(45 * PERIOD)
+    with pytest.raises(MeasureError, match="lct"):
+        core_run(tmp_path, monkeypatch, tone(time, 2.0), np.full_like(time, -0.05), own_lct="0.52n", time=time)
+
+
+def test_core_without_its_record_fails(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    for name in ("burstamp_analog", "out_xfmr"):
+        (tmp_path / "cells" / f"{name}.spice").write_text(f".subckt {name} A lct=1n\n.ends\n")
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    with pytest.raises(MeasureError, match="no such record"):
+        measure.core()
+
+
+def test_subcircuit_default_is_read_as_written(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text("* lct=9n in a comment\n.subckt other A lct=2n\n.ends\n.SUBCKT Top A B LCT=0.746n w=3\n.ends\n")
+    assert measure.subckt_default(path, "top", "lct") == "0.746n"
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        measure.subckt_default(path, "absent", "lct")
+    with pytest.raises(MeasureError, match="no default"):
+        measure.subckt_default(path, "other", "w")
+
+
+CLOCK = measure.CLOCK_PERIOD
+
+
+def idle_current(time, mean):
+    # a carrier part that a plain mean over two clock cycles would keep a piece of, and a clock part
+    return mean + tone(time, 1e-3) + 1e-4 * np.sin(2 * math.pi * time / CLOCK)
+
+
+@pytest.mark.parametrize("mean", [2e-6, -2e-6])
+def test_clock_mean_removes_carrier_and_clock(mean):
+    time = uneven_time(3 * CLOCK, step=4e-12)
+    value = idle_current(time, mean)
+    assert measure.clock_mean(time, value, time[-1], 2) == pytest.approx(mean, abs=2e-9)
+
+
+def test_clock_mean_needs_whole_cycles_and_a_long_enough_record():
+    time = uneven_time(2 * CLOCK, step=4e-12)
+    value = idle_current(time, 1e-6)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.clock_mean(time, value, time[-1], 1.5)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.clock_mean(time, value, time[-1], 2)
+
+
+def powerdown_run(tmp_path, monkeypatch, running_levels, held_levels, running_ramp=0.0, enable=0.0):
+    vdd = 1.98
+    time = uneven_time(25e-9, step=4e-12)
+    ramp = running_ramp * time / time[-1]
+    columns = [time, running_levels[0] + ramp + tone(time, 0.3), running_levels[1] + ramp - tone(time, 0.3)]
+    write_raw(tmp_path / "running.raw", ["time", "v(xdut.xbuffer.in_p)", "v(xdut.xbuffer.in_n)"],
+              np.column_stack(columns))
+    time = uneven_time(2.2 * CLOCK, step=4e-12)
+    names = ["time", "i(vvdd)", "i(vvddpa)", "v(bias_en)", "v(drv_en)", "v(sw_en)",
+             "v(xdut.xbuffer.in_p)", "v(xdut.xbuffer.in_n)"]
+    columns = [time, idle_current(time, -1.5e-6), np.full_like(time, -0.3e-6), np.zeros_like(time),
+               np.where(time > time[-1] - 1e-9, enable, 0.0), np.zeros_like(time),
+               held_levels[0] + tone(time, 0.3), held_levels[1] - tone(time, 0.3)]
+    write_raw(tmp_path / "powerdown.raw", names, np.column_stack(columns))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    measure.powerdown()
+
+
+@pytest.mark.parametrize("running, held", [((0.93, 0.94), (0.95, 0.90)), ((0.94, 0.93), (0.90, 0.95))])
+def test_powerdown_figures_either_way_round(tmp_path, monkeypatch, capsys, running, held):
+    powerdown_run(tmp_path, monkeypatch, running, held)
+    found = figures_printed(capsys.readouterr().out)
+    assert found["idd_ua"] == pytest.approx(1.8, abs=0.005)
+    assert found["lo_hold_error_mv"] == pytest.approx(40, abs=0.1)
+    assert found["lo_hold_offset_mv"] == pytest.approx(-40, abs=0.1)
+
+
+def test_powerdown_with_an_enable_raised_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="not idle"):
+        powerdown_run(tmp_path, monkeypatch, (0.93, 0.93), (0.93, 0.93), enable=1.98)
+
+
+def test_powerdown_against_an_unsettled_running_level_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="not settled"):
+        powerdown_run(tmp_path, monkeypatch, (0.93, 0.93), (0.93, 0.93), running_ramp=0.03)
+
+
+def test_powerdown_without_its_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    with pytest.raises(MeasureError, match="no such record"):
+        measure.powerdown()
