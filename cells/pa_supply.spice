@@ -19,8 +19,8 @@ xrun_off_p2 run_off SW_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=12 
 * is still charging through the idle header
 xrun_off_n1 run_off DRV_EN run_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 xrun_off_n2 run_stack SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-* 1200 um more, which keeps VDDD near 1.51 V at 1.62 V and ss_cold so the drivers still switch every
-* cycle, and near 1.88 V at 1.98 V
+* 1200 um more, which keeps VDDD near 1.48 V at 1.62 V and ss_cold so the drivers still switch every
+* cycle, and at 1.84 to 1.86 V at 1.98 V
 xheader_run VDDD run_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1200 l=0.5 nf=120 ad=300 as=305 pd=1260 ps=1281
 
 * VDDD discharge and decoupling

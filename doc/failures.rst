@@ -113,7 +113,8 @@ Switch-stage loss over 10 mW at tt
    the 400 um switch, the cascode at 1000 um with a small drain MIM at X2 = 0.6) and the X2 = 0.5 retune
    gave 19.6 mW for both sides at best with the kept switch (13.2 mW in the cascodes, 5.7 mW in the
    switches, chain at tt on a scratch copy with current probes). The drain is still at 1.6 V at turn-on at
-   tt. This target stays unmet.
+   tt. On the extracted core the stage loses 13.1 mW at tt and the drain sits at 2.15 V at turn-on
+   (sign-off run and a scratch copy with probes in series with the drains). This target stays unmet.
 
 Switch gates stuck high at ss_cold after extraction
    With the drawn core extracted, the chain at ss_cold read 12.0 dBm and 18 % efficiency: the NAND output
@@ -122,7 +123,9 @@ Switch gates stuck high at ss_cold after extraction
    Larger NAND pfets, a larger driver chain and pfets 3.5 times the nfets each moved the failure to an
    earlier stage, which then skipped cycles (chain at ss_cold, extracted). The cause was the 155 mV that the
    700 um run header dropped at 1.62 V and ss_cold. The run header is 1200 um, which puts VDDD at about
-   1.51 V there, with the driver's second and third stages twice as wide.
+   1.48 V there, with the driver's second stage twice and its third stage 1.6 times as wide. The run
+   headers tried on the way were 1400 um (VDDD 1.51 V) and 2800 um (1.56 V), which met ss_cold but not the
+   stress row at 1.98 V.
 
 VDDD overshoot when the run header turned on
    In the wake bench at ss_cold and 1.98 V, VDDD was still charging through the idle header when SW_EN rose,
@@ -133,7 +136,18 @@ VDDD overshoot when the run header turned on
 Duty cycle of 62 % at ss_cold
    The duty cycle at the switch gates was 62.6 % at ss_cold with 51 % at tt (chain, schematic). A
    stronger last-stage nfet was kept. A larger NAND with a larger third driver stage, and larger NAND and
-   second-stage pfets, each cost the ss_cold gate edges. The wider run header above brought it to 47.7 %.
+   second-stage pfets, each cost the ss_cold gate edges. The wider run header brought ss_cold to 47.7 %
+   (chain, extracted), but the LO buffer's wider header and footer moved ss_hot to 45.4 % and ff_hot to
+   45.7 %, outside 50 +/- 3 %. Those are the best figures kept with every row met, and the target stays
+   unmet at those two corners.
+
+Output power under 11 dBm at ss_hot
+   The target before drawing was 11 dBm at every corner. The X2 = 0.5 retune gave 11.15 dBm at ss_hot on
+   the schematic. On the extracted core a 2800 um run header gave 11.93 dBm but 2.046 V on the first
+   driver stage at 1.98 V, and a 1400 um run header with the slow turn-on gave 11.38 dBm but left the LO
+   buffer's running level unsettled at ss_hot, so the powerdown bench gave no figure. The kept circuit gives
+   10.74 dBm at ss_hot (sign-off run, extracted), which meets the specification's 10 dBm but not the
+   11 dBm target.
 
 Decoupling 33 times smaller than drawn
    The kit's cap_mim_m3_1 uses its mult parameter only in the mismatch term, so mult=33 simulated one
@@ -255,6 +269,13 @@ Sweep gain set against the whole drive
    The first equation sweep of make x2-sweep set one side's drain capacitance against the drive power of
    both sides, which halved the gain of equation 2.58. The drive power is now split between the sides; the
    recorded sweep was made after the fix.
+
+Chain bench read before steady state
+   The first circuit's chain bench read 10.87 dBm at ss_hot over the 20 cycles ending at 60 ns, where the
+   same deck run to 200 ns read 10.47 dBm, because the LO self-bias settled with 40 kohm and 1.25 pF
+   (50 ns). With 8.1 kohm the bench prints the change between its last two 20-cycle windows, and on the
+   extracted core a run to 200 ns at ss_hot read 10.713 dBm against 10.739 dBm from the bench's 60 ns,
+   with 0.013 dB between the windows (signoff sim on a scratch copy of the bench).
 
 Idle current depends on the time step
    In scratch powerdown decks at ff_hot the clock cycle ending at 56.25 ns read 1.711 uA with 2 ps steps,
