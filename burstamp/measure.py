@@ -246,20 +246,38 @@ def voltage_at_turn_on(time, drain, gate, level, stop, cycles, f0=F0) -> float:
     return float(np.mean(np.interp(moments, time, drain)))
 
 
+@dataclass
+class OutputStage:
+    pout_dbm: float
+    drift_db: float
+    drain_w: float
+
+    @property
+    def efficiency_pct(self) -> float:
+        return 100 * 1e-3 * 10 ** (self.pout_dbm / 10) / self.drain_w
+
+
+def output_stage(record, vdd, cycles) -> OutputStage:
+    """Carrier power in the last window, its change from the window before, and the VDDPA power."""
+    time = record.time
+    stop = time[-1]
+    pout_dbm = carrier_dbm(time, record["v(rfout)"], stop, cycles)
+    earlier_dbm = carrier_dbm(time, record["v(rfout)"], stop - cycles / F0, cycles)
+    # source currents flow into the positive node, so a supplying source reads negative
+    drain_w = -mean_power(time, np.full_like(time, vdd), record["i(vvddpa)"], stop, cycles)
+    if drain_w <= 0:
+        raise MeasureError(f"the drain supply delivers no power ({drain_w:.3g} W)")
+    return OutputStage(pout_dbm, abs(pout_dbm - earlier_dbm), drain_w)
+
+
 def chain():
     record = read_raw(run_dir() / "chain.raw")
     time = record.time
     stop = time[-1]
     vdd = supply_vdd()
-    pout_dbm = carrier_dbm(time, record["v(rfout)"], stop, CHAIN_CYCLES)
-    earlier_dbm = carrier_dbm(time, record["v(rfout)"], stop - CHAIN_CYCLES / F0, CHAIN_CYCLES)
+    stage = output_stage(record, vdd, CHAIN_CYCLES)
     h2_dbc = harmonic_dbc(time, record["v(rfout)"], stop, CHAIN_CYCLES)
-    # source currents flow into the positive node, so a supplying source reads negative
-    drain_w = -mean_power(time, np.full_like(time, vdd), record["i(vvddpa)"], stop, CHAIN_CYCLES)
     core_w = -mean_power(time, np.full_like(time, vdd), record["i(vvdd)"], stop, CHAIN_CYCLES)
-    if drain_w <= 0:
-        raise MeasureError(f"the drain supply delivers no power ({drain_w:.3g} W)")
-    pout_w = 1e-3 * 10 ** (pout_dbm / 10)
 
     # switch turn-on at half the local rail
     rail = mean_power(time, np.ones_like(time), record["v(xdut.vddd)"], stop, CHAIN_CYCLES)
@@ -269,11 +287,11 @@ def chain():
         duty[side] = 100 * duty_cycle(time, record[gate], rail / 2, stop, CHAIN_CYCLES)
         print(f"side {side}: drain at turn-on {zvs[side]:.3f} V, gate duty cycle {duty[side]:.2f} %")
 
-    figure("pout_dbm", pout_dbm)
-    figure("pout_drift_db", abs(pout_dbm - earlier_dbm))
-    figure("drain_eff_pct", 100 * pout_w / drain_w)
-    figure("supply_mw", 1e3 * (drain_w + core_w))
-    figure("drain_mw", 1e3 * drain_w)
+    figure("pout_dbm", stage.pout_dbm)
+    figure("pout_drift_db", stage.drift_db)
+    figure("drain_eff_pct", stage.efficiency_pct)
+    figure("supply_mw", 1e3 * (stage.drain_w + core_w))
+    figure("drain_mw", 1e3 * stage.drain_w)
     figure("core_mw", 1e3 * core_w)
     figure("h2_dbc", h2_dbc)
     figure("zvs_v", max(zvs.values()))
@@ -307,20 +325,11 @@ def core():
     if macro_lct != own_lct:
         raise MeasureError(f"out_xfmr defaults to lct={own_lct} where burstamp_analog uses lct={macro_lct}")
 
-    record = read_raw(run_dir() / "core.raw")
-    time = record.time
-    stop = time[-1]
-    vdd = supply_vdd()
-    pout_dbm = carrier_dbm(time, record["v(rfout)"], stop, CORE_CYCLES)
-    earlier_dbm = carrier_dbm(time, record["v(rfout)"], stop - CORE_CYCLES / F0, CORE_CYCLES)
-    drain_w = -mean_power(time, np.full_like(time, vdd), record["i(vvddpa)"], stop, CORE_CYCLES)
-    if drain_w <= 0:
-        raise MeasureError(f"the drain supply delivers no power ({drain_w:.3g} W)")
-
-    figure("pout_dbm", pout_dbm)
-    figure("pout_drift_db", abs(pout_dbm - earlier_dbm))
-    figure("drain_eff_pct", 100 * 1e-3 * 10 ** (pout_dbm / 10) / drain_w)
-    figure("drain_mw", 1e3 * drain_w)
+    stage = output_stage(read_raw(run_dir() / "core.raw"), supply_vdd(), CORE_CYCLES)
+    figure("pout_dbm", stage.pout_dbm)
+    figure("pout_drift_db", stage.drift_db)
+    figure("drain_eff_pct", stage.efficiency_pct)
+    figure("drain_mw", 1e3 * stage.drain_w)
 
 
 WAKE_FINAL_CYCLES = 20

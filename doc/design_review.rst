@@ -77,7 +77,8 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
    * - DR9
      - medium
      - A 2 us power-down run with the LO running costs 10 to 17 CPU minutes.
-     - powerdown starts from the power-down operating point and averages 8 clock cycles.
+     - powerdown starts from the power-down operating point and averages whole clock cycles, now one
+       (RV5).
      - CI wall time printed by .ci/run.
    * - DR10
      - low
@@ -88,7 +89,8 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - low
      - Capacitance-only extraction leaves out the strap resistance of pa_core.
      - Straps sized by hand under 0.2 ohm per side.
-     - Open until the layout exists (signoff/pending).
+     - Layout notes in the README (drain 0.15 ohm, source 0.11 ohm per side); rows drain_eff and
+       core_drain_eff on the extracted core.
    * - SR1
      - high
      - Q = 10 and k = 0.7 applied to each primary half give a primary Q of 16 and an overall coupling of
@@ -141,8 +143,10 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
    * - RV5
      - medium
      - Each powerdown run took 850 to 930 s, the longest path of CI.
-     - Fewer whole clock cycles averaged, after a shorter running reference.
-     - CI wall time printed by .ci/run; rows powerdown_current and lo_bias_hold.
+     - One whole clock cycle averaged with a 20 ps step limit, and a 45 ns running reference at 10 ps
+       steps that must have settled within 5 mV.
+     - CI wall time printed by .ci/run (each run 135 to 240 s in the sign-off run); rows
+       powerdown_current and lo_bias_hold.
    * - RV6
      - low
      - The pending list had no key for the datasheet.
