@@ -146,7 +146,7 @@ Output power under 11 dBm at ss_hot
    the schematic. On the extracted core a 2800 um run header gave 11.93 dBm but 2.046 V on the first
    driver stage at 1.98 V, and a 1400 um run header with the slow turn-on gave 11.38 dBm but left the LO
    buffer's running level unsettled at ss_hot, so the powerdown bench gave no figure. The kept circuit gives
-   10.74 dBm at ss_hot (sign-off run, extracted), which meets the specification's 10 dBm but not the
+   10.74 dBm at ss_hot in the chain and 10.70 dBm after wake-up (sign-off run, extracted), which meets the specification's 10 dBm but not the
    11 dBm target.
 
 Decoupling 33 times smaller than drawn
