@@ -3,14 +3,16 @@ burstamp core, pa_core alone into the output transformer
 
 * rail levels of the whole macro at tt, from 1.62 to 1.98 V
 * The LO buffer and gate driver share the VDDD header with the core and drop about 30 mV across it at
-* any supply, so the source sits that far under VDD and the core adds its own drop through r_header.
+* tt, so the source sits that far under VDD and the core adds its own drop through r_header. With these
+* values VDDD here sits within 7 mV of the chain bench's at tt (extracted core); other supplies are
+* scaled, not matched.
 * vcas_open and r_bias are the bias generator's open-circuit level and output resistance, and must be
 * taken again whenever bias_gen changes.
 .param vddd_open = {vdd-0.030}
 .param vcas_open = {0.972*vdd-0.004}
 
 * source impedances at tt
-* both headers on, 12 ohm at 1.8 V
+* both headers on, 12 ohm at 1.8 V, scaled by width from the 18 ohm of the 880 um pair
 .param r_header = {10.5/(vdd-0.9)}
 .param r_bias = 330
 * mean on-resistance of xp3 and xn3, scaled with their width from the 115 ohm of a smaller stage

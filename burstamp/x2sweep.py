@@ -22,7 +22,7 @@ EQUATION_GRID = [0.391 * (4.0 / 0.391) ** (k / 60) for k in range(61)]
 MIN_SS_HOT_EFFICIENCY = 35.0
 WORKERS = 4
 
-# transformer, fixed by the plan
+# transformer ratio, coupling and coil Q, which every point keeps
 COUPLING = 0.7
 COUPLING_HALVES = 0.6
 TURNS_RATIO = 2

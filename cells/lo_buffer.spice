@@ -13,13 +13,13 @@ xcouple_p LO_P in_p sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xfeedback_p OUT_P in_p VSS sky130_fd_pr__res_high_po w=0.35 l=7.2
 * 200 kohm, 25x the feedback resistor so the running bias stays with the buffer
 xhold_p hold in_p VSS sky130_fd_pr__res_high_po w=0.35 l=200
-* twice the old width for the wider inverter, so the running level settles at ss_hot
+* sized with the inverter, so its drop stays small and the running level settles at ss_hot
 xhead_p rail_p enable_b VDDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=200 l=0.5 nf=40 ad=50 as=52.5 pd=220 ps=231
-* 4x the nfet, keeps the duty cycle within 3 % at ss_cold where the pfet is weakest
-xp_p OUT_P in_p rail_p VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 * The self-bias loop gain is about gm times the feedback resistor, and at ss_cold the inverter sits
 * in weak inversion, so it is made three times wider than its load needs to keep that gain above
 * 6 dB with 8.1 kohm.
+* pfet 4x the nfet, keeps the duty cycle within 3 % at ss_cold where the pfet is weakest
+xp_p OUT_P in_p rail_p VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xn_p OUT_P in_p foot_p VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 * 4x the inverter nfet, the decoupling cap supplies the edge current
 xfoot_p foot_p enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=25 as=27.5 pd=110 ps=121

@@ -74,6 +74,11 @@ Stacked replica off by 100 mV at ss_cold
    divider that copies the VDDD drop left triode at ss_cold (DC scratch decks). The replica is now a long,
    weak pfet behind a small thick-oxide header, against the long nfet pair, for 0.22 uA at ff_hot.
 
+Held level 50 mV under the running level at tt
+   With the wider buffer header and footer and the replica pfet at l = 3.8 um, the powerdown bench read the
+   held input 50.0 mV under its running level at tt (-32.6 mV at ff_hot, -25.2 mV at ss_cold, -18.2 mV at
+   ss_hot, extracted core). The replica pfet is 2.4 um long, which gives -27.5 to +8.0 mV (sign-off run).
+
 Buffer header left at its old width
    With the inverter widened three times but its own header and footer not, the header drop doubled (tt
    34 to 65 mV, ss_hot 48 to 95 mV) and the running level at ss_hot still moved 6.3 mV in the last window
@@ -286,6 +291,11 @@ Idle current depends on the time step
 Sweep points that miss a row recorded as failed
    signoff exits 1 when a row is missed, and make x2-sweep took that as a failed simulation. Points that
    only miss a row of the specification are recorded with the rows they miss.
+
+Core bench rails set for the old headers
+   The core bench's VDDD source and header resistance were taken from the macro with the 700 um run
+   header. After the run header grew to 1200 um they were scaled by width and checked at tt, where the core
+   bench's VDDD sits at 1.671 V against the chain's 1.664 V (extracted core).
 
 Stale probe list after the pa_supply split
    The wake post failed on a node of pa_supply because build/gen/wake_probes.inc predated the split.

@@ -221,6 +221,9 @@ which merges each schematic device's fingers back into one instance with its nf,
 and keeps every capacitor (81 capacitors, 1477 fF, all of Magic's). The 495 fingers become 22 MOS devices
 and 2 MIMs, so the macro simulates about as fast as its schematic. The extraction adds 213 fF to each
 drain (118 fF of it to the middle node), 141 fF to each switch gate and 61 fF to each NAND output.
+The drain MIM was sized on the schematic and was not reduced for the drain wiring that the extraction
+adds, while the drawn junctions are smaller than the schematic's estimate (150 against 250 um2 on each
+cascode drain).
 
 signoff/pa_core.toml checks the cell with the kit's KLayout deck and Magic's full DRC rules, netgen LVS
 against cells/pa_core.spice, and the core bench at the four corners. The planted fault
