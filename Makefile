@@ -4,12 +4,13 @@ CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/
 	cells/out_xfmr.spice cells/burstamp_analog.spice
 CONFIG = signoff/burstamp.toml
 CORE_CONFIG = signoff/pa_core.toml
+CROSSED_CONFIG = signoff/crossed.toml
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim synth probes layout extract test pytest signoff typical x2-sweep clean
+.PHONY: all cosim synth probes layout extract test pytest signoff typical x2-sweep crossed-corners clean
 
-all: cosim synth probes layout extract
+all: cosim synth probes layout extract model
 
 cosim: build/cosim/wake_seq_cosim.so
 
@@ -57,17 +58,35 @@ build/extract/pa_core.magic.spice: build/layout/pa_core.gds layout/pa_core_extra
 build/extract/pa_core.spice: build/extract/pa_core.magic.spice cells/pa_core.spice burstamp/fingers.py
 	$(PYTHON) -m burstamp.fingers $< cells/pa_core.spice $@ --source build/layout/pa_core.gds
 
+.PHONY: model model-bursts
+
+model: build/model/burstamp.osdi
+
+# the old library goes first, so that a failed compile leaves none for the benches to load
+build/model/burstamp.osdi: model/burstamp.va
+	mkdir -p build/model
+	rm -f $@
+	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+
+# fits the model at tt through its own bench, then runs the bursts and the supply sweep on the model alone
+model-bursts: all
+	rm -rf build/model/bursts_fit
+	signoff sim $(CONFIG) model --corner tt --out build/model/bursts_fit
+	$(PYTHON) -m burstamp.bursts build/model/bursts_fit build/model/bursts doc
+
 test: all
 	$(PYTHON) -m pytest -q tests; tests=$$?; \
 	signoff run $(CONFIG); macro=$$?; \
 	signoff run $(CORE_CONFIG); core=$$?; \
-	exit $$(( tests || macro || core ))
+	signoff run $(CROSSED_CONFIG); crossed=$$?; \
+	exit $$(( tests || macro || core || crossed ))
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG); macro=$$?; signoff run $(CORE_CONFIG); core=$$?; exit $$(( macro || core ))
+	signoff run $(CONFIG); macro=$$?; signoff run $(CORE_CONFIG); core=$$?; \
+	signoff run $(CROSSED_CONFIG); crossed=$$?; exit $$(( macro || core || crossed ))
 
 typical: all
 	signoff sim $(CONFIG) chain --corner tt --samples 0
@@ -75,6 +94,46 @@ typical: all
 
 x2-sweep:
 	$(PYTHON) -m burstamp.x2sweep
+
+# the shortest bench of each block at crossings outside the locked corners, recorded in doc/crossed_corners.rst
+crossed-corners: all
+	bin/crossed-corners
+
+.PHONY: seq-bench seq-reset seq-flow
+
+seq-bench:
+	SIGNOFF_DIR=build/seq/bench bash benches/seq_bench.sh
+
+seq-reset:
+	SIGNOFF_DIR=build/seq/reset bash benches/seq_reset.sh
+
+seq-flow:
+	SIGNOFF_DIR=build/seq/flow bash flow/wake_seq/run.sh
+
+DATASHEET_CORES ?= 2
+DATASHEET_SUPPLIES = 1.62,1.71,1.8,1.89,1.98
+MODEL_SUPPLY_CSV ?= doc/model_supply.csv
+
+.PHONY: datasheet datasheet-runs datasheet-curves datasheet-tables
+
+datasheet: datasheet-runs
+	$(MAKE) datasheet-curves datasheet-tables
+
+# A missed row also ends signoff sim non-zero, and only the extracted core is held to the rows, so the schematic
+# run's status is not checked. The tables fail on any figure that a run did not give.
+datasheet-runs: all
+	signoff sim -j $(DATASHEET_CORES) $(CONFIG) chain wake powerdown --schematic --samples 0 \
+		--out build/datasheet/schematic; test -f build/datasheet/schematic/spec/values.csv
+	signoff sim -j $(DATASHEET_CORES) $(CONFIG) chain --corner tt --at vdd=$(DATASHEET_SUPPLIES) --samples 0 \
+		--out build/datasheet/chain_supply
+	signoff sim -j $(DATASHEET_CORES) $(CONFIG) wake --corner tt --out build/datasheet/wake_tt
+
+# the model line is drawn once the model's CSV exists
+datasheet-curves:
+	$(PYTHON) -m burstamp.curves $(addprefix --model ,$(wildcard $(MODEL_SUPPLY_CSV)))
+
+datasheet-tables:
+	$(PYTHON) -m burstamp.datasheet
 
 clean:
 	rm -rf build

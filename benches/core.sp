@@ -32,10 +32,15 @@ vvcas vcas_source 0 {vcas_open}
 rvcas vcas_source VCAS {r_bias}
 xcvcas VCAS 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=28 mult=6 m=6
 
-* last driver stage in antiphase, about 45 ps rise and 40 ps fall at IN_P
-vin_p drive_source_p 0 pulse(0 {vddd_open} 0 75p 65p 134.918p 409.836p)
+* last driver stage, both sides high for drive_duty of the period, about 45 ps rise and 40 ps fall at IN_P
+* The gate driver's last stage runs at 42 to 44 % duty in the chain, and the gated last stage of the core
+* stretches it back to about 48 % at the switch gates. A 50 % drive here would hold both gates high
+* together for a third of the period, which the macro never does. 0.42 matches the chain's gate duty at tt.
+.param drive_duty = 0.42
+.param drive_width = {drive_duty*409.836p - 70p}
+vin_p drive_source_p 0 pulse(0 {vddd_open} 0 75p 65p {drive_width} 409.836p)
 rin_p drive_source_p IN_P {r_stage}
-vin_n drive_source_n 0 pulse({vddd_open} 0 0 65p 75p 134.918p 409.836p)
+vin_n drive_source_n 0 pulse(0 {vddd_open} 204.918p 75p 65p {drive_width} 409.836p)
 rin_n drive_source_n IN_N {r_stage}
 
 xdut IN_P IN_N DRAIN_P DRAIN_N VCAS VDDD VDD 0 SW_EN pa_core

@@ -7,7 +7,7 @@ vddd vddd 0 {vdd-0.1}
 rsource_p lo_p 0 50
 rsource_n lo_n 0 50
 
-xdut lo_p lo_n out_p out_n vddd vdd 0 vdd lo_buffer
+xdut lo_p lo_n out_p out_n vdd 0 vdd lo_buffer
 
 * first driver stage
 xload_pp drive_p out_p vddd vddd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

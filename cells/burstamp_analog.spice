@@ -1,5 +1,5 @@
 .subckt burstamp_analog VDD VDDPA VSS LO_P LO_N RFOUT BIAS_EN DRV_EN SW_EN lct=0.3401n
-xbuffer LO_P LO_N lo_buffered_p lo_buffered_n VDDD VDD VSS DRV_EN lo_buffer
+xbuffer LO_P LO_N lo_buffered_p lo_buffered_n VDD VSS DRV_EN lo_buffer
 xdriver lo_buffered_p lo_buffered_n drive_p drive_n VDDD VSS gate_driver
 xcore drive_p drive_n DRAIN_P DRAIN_N VCAS VDDD VDD VSS SW_EN pa_core
 xsupply VDDD VCAS VDD VSS DRV_EN SW_EN pa_supply

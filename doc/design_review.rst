@@ -52,8 +52,9 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
    * - DR5
      - high
      - Full-swing nfet_01v8 inverters on VDD kick their outputs past the rail at 1.98 V.
-     - Buffer, driver and last stage run from VDDD below VDD through the DRV_EN header. Nodes that swing
-       on the full VDD use g5v0d10v5 devices. The sequencer's kit cells lie outside burstamp_analog and
+     - Driver and last stage run from VDDD below VDD through the DRV_EN header, and the buffer from VDD
+       behind its own header, 160 to 270 mV under it. Nodes that swing on the full VDD use g5v0d10v5
+       devices. The sequencer's kit cells lie outside burstamp_analog and
        outside the figure.
      - Row stress_nfet at 1.98 V at every corner; the wake log names the worst device and pair.
    * - DR6

@@ -93,6 +93,26 @@ Duty cycle of 54 % at ss_cold
    In a lo_buffer scratch transient at ss_cold, with a pfet to nfet ratio of 3 the trip point sat below
    VDDD/2. The ratio is 4.
 
+Switches miss cycles at ss, -40 C, 1.62 V and low passives (open)
+   At this crossing of the specification's ranges, which no locked corner covers, the chain bench fails:
+   the switch gates stop for 6 to 8 cycles at a time, and the drive duty swings between 0 and 90 % with a
+   period of about 7 ns (extracted core, bin/crossed-corners). The schematic core is stable there, and so
+   is every other crossing that was run. The buffer sits on VDDD behind its own header, so each current
+   step of the core moves the buffer's rail while its input level follows only through the 10 ns
+   self-bias, and the driver chain turns the small duty change into a large one. With the buffer alone
+   on an ideal 1.50 V the chain was stable; with the gate driver alone on it, it was not.
+
+   Doubling the VDDD decoupling, a secondary capacitor that undoes the low MIM corner, the buffer's
+   feedback resistor and coupling capacitor at their high values, and NAND pull-downs 1.5 times wider all
+   still oscillated (scratch copies, chain at that crossing). A first driver stage at the buffer's 4:1
+   ratio was stable but left the switch gates high for the whole cycle at ss_cold. A 35 um buffer header
+   on VDD, turned on after the footers by its own weak receiver, fixed the crossing and raised the chain
+   at ss_hot from 10.74 to 11.22 dBm, but its drop grows with the buffer's current at ff_hot (rail 1.71 V
+   against 1.80 V on VDDD), and the powerdown bench then held the buffer input 55.6 mV off its running
+   level at ff_hot, past the 50 mV row. A fast receiver on that header had also kicked the buffer's
+   outputs to 2.18 V at 1.98 V before the footers held them. The change was taken back, and the crossing
+   stands in signoff/pending.
+
 Gate driver and output core
 ---------------------------
 
@@ -300,3 +320,11 @@ Core bench rails set for the old headers
 Stale probe list after the pa_supply split
    The wake post failed on a node of pa_supply because build/gen/wake_probes.inc predated the split.
    make remakes it from every cell file.
+
+Core bench driven at 50 % duty
+   The core bench drove IN_P and IN_N at 50 % duty, and the gated last stage stretched that to 68 % at
+   both switch gates, so the gates overlapped for a third of the period. The core bench then read 14.45
+   dBm at tt and 13.53 dBm at ss_cold where the chain read 13.88 and 11.54. With the chain's own recorded
+   drive in place of the pulse sources the core matched the chain within 0.03 dB at tt and ss_cold. The
+   bench now drives both sides high for 42 % of the period, which matches the chain's gate duty at tt
+   (13.885 dBm and 48.3 % against 13.899 dBm and 48.3 %).

@@ -1,0 +1,316 @@
+burstamp datasheet
+==================
+
+burstamp is a 2.44 GHz extended Class-E/F2 switching power amplifier for the transmitter of a
+duty-cycled radio, delivered as a hard macro in sky130A. It delivers at least 10 dBm into 50 ohms from the
+shared 1.8 V supply and wakes from power-down to full output within 150 ns, so the radio can sleep between
+short packets. A differential pair of nfet_01v8 switches under nfet_g5v0d10v5 cascodes drives a 2:1
+output transformer. The transformer's centre tap feeds the drain supply VDDPA, and the common-mode
+impedance at that tap sets the second-harmonic reactance to X2 = 0.5. An on-chip sequencer (wake_seq)
+brings up the bias, then the drivers, then the switches, with counted delays of the 64 MHz clock.
+
+Only the output core (pa_core: the last driver stage, the switch-gate clamps, the switches, the cascodes
+and the drain capacitors) has a layout. The LO buffer, driver chain, supply headers and bias generator are
+schematics with estimated wire loads, and the transformer is a lumped model with Q = 10 and k = 0.7 on
+every coil. Every figure below states whether it comes from the extracted pa_core, from the schematic or
+from the model. Every generated table and curve comes from the revision that holds this file.
+
+Block diagram
+-------------
+
+::
+
+                     DRV_EN                         SW_EN, VCAS
+                       |                                 |
+   LO_P, LO_N ---> lo_buffer ---> gate_driver ---> pa_core ---> out_xfmr ---> RFOUT
+                                       ^                ^          ^
+                                       +----- VDDD -----+        VDDPA
+                                       |
+   DRV_EN, SW_EN -----------------> pa_supply
+
+   BIAS_EN ---> bias_gen ---> VCAS
+
+   CLK, RST_N, EN ---> wake_seq ---> BIAS_EN, DRV_EN, SW_EN, READY
+
+The driver chain and the last stage run from the local rail VDDD, which pa_supply switches on from VDD
+with DRV_EN and SW_EN. The LO buffer sits behind its own header and footer, which DRV_EN turns on. The
+bias generator is a beta multiplier with a start-up branch, and it sets the cascode gates (VCAS) about
+50 mV under VDD.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 14 68
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD
+     - supply
+     - Core supply, 1.8 V nominal.
+   * - VDDPA
+     - supply
+     - Drain supply at the transformer centre tap. It is the same rail as VDD off the macro and has
+       22 pF of decoupling on the macro, so X2 does not depend on the package.
+   * - VSS
+     - ground
+     - Common ground and return of the transformer secondary.
+   * - LO_P, LO_N
+     - input
+     - Differential LO at 2.44 GHz, AC coupled, with 100 ohms of differential termination.
+   * - RFOUT
+     - output
+     - Transformer secondary, into a 50 ohm load.
+   * - CLK
+     - input
+     - 64 MHz sequencer clock. It must keep running in power-down.
+   * - RST_N
+     - input
+     - Asynchronous reset, active low. Every enable is low while it is asserted.
+   * - EN
+     - input
+     - Transmit request, synchronous to CLK.
+   * - READY
+     - output
+     - High once the switches are released (equal to SW_EN).
+
+The analog top level, burstamp_analog, also brings out BIAS_EN, DRV_EN and SW_EN, so that a testbench
+without the sequencer can drive them.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 12 12 10
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, VDD and VDDPA together
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - LO frequency
+     -
+     - 2.44
+     -
+     - GHz
+   * - LO drive, peak per side at the pins, from 50 ohm sources
+     -
+     - 0.4
+     -
+     - V
+   * - CLK frequency
+     -
+     - 64
+     -
+     - MHz
+   * - Load at RFOUT
+     -
+     - 50
+     -
+     - ohm
+
+The benches drive the LO from 50 ohm sources with 50 ps edges. The characteristics are given at four
+corners, each with its own supply:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - tt
+     - typical
+     - 1.80
+     - 27
+     - typical
+   * - ss_cold
+     - slow
+     - 1.62
+     - -40
+     - high
+   * - ss_hot
+     - slow
+     - 1.62
+     - 85
+     - high
+   * - ff_hot
+     - fast
+     - 1.98
+     - 85
+     - low
+
+Electrical characteristics
+--------------------------
+
+Min and max are taken over the four corners, and typ is the tt value. In the sign-off run, pa_core is
+simulated from its extraction (Magic's capacitance extraction with the fingers merged back) and every
+other block from its schematic. The schematic column repeats the same benches with pa_core as drawn in
+its schematic, and it reads "same" where it agrees with the extracted figure to the digits shown. The
+chain bench runs the whole macro with static enables for 60 ns and measures the last 20 carrier cycles.
+Drain efficiency is the carrier power at RFOUT over the VDDPA power, so the transformer's coil loss is
+included.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. characteristics-start
+   :end-before: .. characteristics-end
+
+.. figure:: datasheet_supply.png
+
+   Output power and drain efficiency against supply at tt, with VDD and VDDPA moved together. The points
+   come from the chain bench on the extracted pa_core (``make datasheet-runs``, run folder
+   build/datasheet/chain_supply). The line, where the figure has one, is the Verilog-A model's output
+   power against supply, fitted at tt, and the figure names its file.
+
+Wake-up and power-down
+----------------------
+
+Normal operation is a burst. EN is sampled on every rising edge of CLK, and the sequencer steps as
+follows:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 56
+
+   * - Event
+     - Timing
+   * - EN sampled high in IDLE
+     - BIAS_EN rises on that CLK edge, which comes 0 to 15.6 ns after EN.
+   * - DRV_EN rises
+     - DLY_BIAS = 3 cycles (46.9 ns) after BIAS_EN.
+   * - SW_EN and READY rise
+     - DLY_DRV = 1 cycle (15.6 ns) after DRV_EN.
+   * - EN sampled low
+     - SW_EN and READY fall on that edge, DRV_EN one cycle later and BIAS_EN one cycle after that.
+
+EN raised again during the shut-down is served once the sequencer has reached IDLE. In IDLE the state
+registers are clocked through one sky130_fd_sc_hd__dlclkp_1 whose enable includes EN, so the clock that
+keeps running in power-down loads only that cell.
+
+In power-down the LO buffer inputs are held at the buffer's trip point by a replica, so the coupling
+capacitors need not recharge at wake-up. VDDD and every driver node sit at VSS, the switch gates are
+clamped low, VCAS is pulled up to VDD and the beta multiplier carries no current.
+
+The wake bench runs the macro with wake_seq compiled by Verilator and co-simulated. EN rises 2 ns after a
+CLK edge, stays high for 200 ns and falls, and the record runs 60 ns past the fall. The settling time runs
+from the EN crossing at VDD/2 to the end of the last carrier cycle whose amplitude lies outside 1 dB of
+the final value, which is taken over the 20 cycles before EN falls. The powerdown bench runs the macro with
+wake_seq as kit cells from the power-down operating point, with CLK and LO running, and averages the
+supply current over the last whole clock cycle. The bias settling figures come from the startup bench,
+which ramps the supply of bias_gen in 20 ns and in 1 ms.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. wake-start
+   :end-before: .. wake-end
+
+.. figure:: datasheet_wake.png
+
+   Wake-up at tt on the extracted pa_core: the enables and the carrier amplitude at RFOUT over each
+   carrier cycle, with the band within 1 dB of the final value and the settling time marked
+   (``make datasheet-runs``, run folder build/datasheet/wake_tt).
+
+Device stress
+-------------
+
+The stress figures are the largest voltages over the whole wake record, from power-down through
+wake-up, the burst and shut-down, with both supplies at 1.98 V at every corner. The nfet_01v8 figure
+covers every terminal pair of every nfet_01v8 inside burstamp_analog. The sequencer's kit cells lie
+outside it.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. stress-start
+   :end-before: .. stress-end
+
+Mismatch
+--------
+
+The chain bench is run with fixed-seed mismatch samples at tt on the extracted pa_core. The second
+harmonic is a cancellation residue between the two halves, so its nominal figure in the electrical
+characteristics says little, and its spread here is what mismatch sets.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. mismatch-start
+   :end-before: .. mismatch-end
+
+Design checks
+-------------
+
+The rows below check the design and its models rather than describe the macro to its user. The drift
+row bounds the error left by the 60 ns chain run. The core bench runs pa_core alone from its own
+extraction, with its inputs driven through the last driver's output resistance.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. checks-start
+   :end-before: .. checks-end
+
+.. include:: datasheet_tables.rst
+   :start-after: .. sequencer-start
+   :end-before: .. sequencer-end
+
+Output stage and X2
+-------------------
+
+X2 was picked from a sweep of the ideal Class-E/F_X2 waveform and of the chain bench on transistors
+(``make x2-sweep``, burstamp/x2sweep.py). At each X2 the sweep retunes the transformer for that X2's
+fundamental load and reruns the chain bench at tt and ss_hot. The pick is the highest power-added
+efficiency at tt among the points that keep at least 35 % drain efficiency at ss_hot, which is X2 = 0.5.
+The sweep ran on the schematic before pa_core was drawn and before the driver chain and the VDDD header
+were resized, and it was not repeated after those changes.
+
+.. figure:: x2_figures_of_merit.png
+
+   Figures of merit of the ideal Class-E/F_X2 waveform against X2 (equations, ``make x2-sweep``).
+
+.. figure:: x2_efficiency.png
+
+   Drain efficiency and PAE against X2, from the equations and from the chain bench on the schematic at
+   tt and ss_hot (``make x2-sweep``, before pa_core was drawn). The vertical line marks X2 = 0.5.
+
+Layout
+------
+
+.. figure:: pa_core_layout.png
+
+   pa_core as drawn by layout/pa_core.py (``make layout``).
+
+pa_core measures 272.6 by 81.2 um. The two halves mirror about the vertical centre line, the drains leave
+on 24 um met5 straps at the top edge towards the transformer, and the sources join a VSS strap along the
+bottom. Every port is labelled on metal in the top cell. The extraction is capacitance only, so the strap
+and gate resistances are hand estimates: 0.15 ohm on each drain strap, 0.11 ohm on each source strap and
+about 3 ohm on each switch gate path.
+
+Limitations
+-----------
+
+- The transformer, the LO buffer, the driver chain, the supply headers and the bias generator have no
+  layout. Their figures carry estimated wire loads and no extracted parasitics.
+- The switch stage does not switch at zero voltage. The drain sits near 2 V when the switch turns on, and
+  the stage loses about 13 mW at tt.
+- Only the second harmonic at RFOUT is measured. The higher harmonics and the spectrum of a burst's
+  edges are not.
+- No noise figure is given, because ngspice has no periodic noise analysis.
+
+Generating the tables and curves
+--------------------------------
+
+The tables are written by burstamp/datasheet.py from the spec/values.csv files of a whole sign-off run of
+each configuration and of the schematic run, and from the figures that the benches print in the same run
+folders. The curves are drawn by burstamp/curves.py. After ``signoff run signoff/burstamp.toml`` and
+``signoff run signoff/pa_core.toml`` on the same revision, ``make datasheet`` runs the schematic and curve
+benches and writes both. The generator stops on a missing file, row, corner or figure, and on a sign-off
+run whose inputs have changed since it was made. A row that is missing from the run and stands in the
+pending list is shown as not in the run.
