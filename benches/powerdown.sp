@@ -30,10 +30,10 @@ rload RFOUT 0 50
 .save i(vvdd) i(vvddpa) v(bias_en) v(drv_en) v(sw_en) v(xdut.xbuffer.in_p) v(xdut.xbuffer.in_n)
 .options method=gear klu
 
-* The buffer input starts about 90 mV above its running level, because VDDD drops once the switches
-* run, and settles with about 9 ns at ss_cold. Its last 24-cycle mean still moves 4 mV there at 45 ns,
-* and the measurement fails above 5 mV. Only that mean is needed, so the step tolerance is relaxed for
-* the running reference (trtol 20), which moved it 0.4 mV at ff_hot for a fifth fewer steps.
+* The buffer input starts away from its running level and settles with the self-bias time constant.
+* The measurement fails when its last 24-cycle mean still moves more than 5 mV at 45 ns. Only that mean
+* is needed, so the step tolerance is relaxed for the running reference (trtol 20), which moved it
+* 0.4 mV at ff_hot for a fifth fewer steps when the buffer still ran from VDDD.
 * The idle current repeats every clock cycle and settles within about 40 ns, so the last clock cycle of
 * the power-down record is averaged. At ff_hot with 5 ps steps that cycle read 1.763 uA, and the eight
 * cycles ending at 150 ns 1.761 uA. With 20 ps steps it reads 1.729 uA, against 1.711 uA with 2 ps steps.

@@ -67,10 +67,11 @@ cwire_enable_b enable_b VSS 10f
 
 * header gates
 * The rails float in power-down. A fast header would step them to VDD before the footers hold the
-* inverter sources, and the outputs then kick above 1.98 V, so the weak pull-down turns the headers
-* on over a few ns after the footers. The pull-up cuts them at once.
+* inverter sources, and the outputs then kick above 1.98 V. The pull-down therefore waits for the
+* footer gate and is weak, so the headers turn on over a few ns once the footers conduct. The pull-up
+* cuts them at once.
 xheader_bp header_b DRV_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
-xheader_bn header_b DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xheader_bn header_b enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * estimated wire load
 cwire_header_b header_b VSS 10f
 

@@ -8,7 +8,7 @@
 * weak inverter, turns the headers on over about 2 ns so VDDD charges from below
 xdrv_off_p drv_off DRV_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=4 ad=2 as=3 pd=10 ps=15
 xdrv_off_n drv_off DRV_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=2 ad=1 as=2 pd=5 ps=10
-* thick oxide for leakage, 180 um gives about 100 mV with the LO buffer and driver chain alone
+* thick oxide for leakage, carries the driver chain alone until SW_EN
 xheader VDDD drv_off VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=18 ad=45 as=50 pd=189 ps=210
 
 * run header, on while DRV_EN and SW_EN are both high

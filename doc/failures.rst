@@ -93,25 +93,46 @@ Duty cycle of 54 % at ss_cold
    In a lo_buffer scratch transient at ss_cold, with a pfet to nfet ratio of 3 the trip point sat below
    VDDD/2. The ratio is 4.
 
-Switches miss cycles at ss, -40 C, 1.62 V and low passives (open)
-   At this crossing of the specification's ranges, which no locked corner covers, the chain bench fails:
-   the switch gates stop for 6 to 8 cycles at a time, and the drive duty swings between 0 and 90 % with a
-   period of about 7 ns (extracted core, bin/crossed-corners). The schematic core is stable there, and so
-   is every other crossing that was run. The buffer sits on VDDD behind its own header, so each current
-   step of the core moves the buffer's rail while its input level follows only through the 10 ns
-   self-bias, and the driver chain turns the small duty change into a large one. With the buffer alone
-   on an ideal 1.50 V the chain was stable; with the gate driver alone on it, it was not.
+Switches missed cycles at ss, -40 C, 1.62 V and low passives
+   At this crossing of the specification's ranges, which no locked corner covers, the chain bench failed:
+   the switch gates stopped for 6 to 8 cycles at a time, and the drive duty swung between 0 and 90 % with
+   a period of about 7 ns (extracted core, first run of bin/crossed-corners). The schematic core was
+   stable there. The buffer sat on VDDD behind its own header, so each current step of the core moved the
+   buffer's rail while its input level followed only through the 10 ns self-bias, and the driver chain
+   turned the small duty change into a large one. With the buffer alone on an ideal 1.50 V the chain was
+   stable; with the gate driver alone on it, it was not.
 
    Doubling the VDDD decoupling, a secondary capacitor that undoes the low MIM corner, the buffer's
    feedback resistor and coupling capacitor at their high values, and NAND pull-downs 1.5 times wider all
    still oscillated (scratch copies, chain at that crossing). A first driver stage at the buffer's 4:1
-   ratio was stable but left the switch gates high for the whole cycle at ss_cold. A 35 um buffer header
-   on VDD, turned on after the footers by its own weak receiver, fixed the crossing and raised the chain
-   at ss_hot from 10.74 to 11.22 dBm, but its drop grows with the buffer's current at ff_hot (rail 1.71 V
-   against 1.80 V on VDDD), and the powerdown bench then held the buffer input 55.6 mV off its running
-   level at ff_hot, past the 50 mV row. A fast receiver on that header had also kicked the buffer's
-   outputs to 2.18 V at 1.98 V before the footers held them. The change was taken back, and the crossing
-   stands in signoff/pending.
+   ratio was stable but left the switch gates high for the whole cycle at ss_cold. The buffer's header
+   now takes VDD (35 um, 116 to 271 mV of drop over the corners and supplies), and the crossing reads
+   10.67 dBm. The change also raised the chain at ss_hot from 10.74 to 11.22 dBm and its gate duty from
+   45.4 to 48.2 % (chain, extracted core). The crossing is a row of signoff/crossed.toml.
+
+Held level off by 55 mV at ff_hot with the header on VDD
+   The header's drop grows with the buffer's current, to 271 mV at ff_hot against 160 mV at tt, so the
+   rail no longer sits where it did on VDDD at ff_hot (1.71 V against about 1.80 V), and the powerdown
+   bench held the input 55.6 mV above its running level there (-26.7 mV at tt). A replica header of
+   4 um gave +40.5 and -32.2 mV, and one of 5 um +34.5 and -34.4 mV (ss_cold -7.9 mV, ss_hot +7.8 mV).
+   The replica header is 5 um long.
+
+Buffer outputs kicked to 2.18 V by the header
+   With the header on VDD and driven from the fast enable receiver, the wake bench at ss_cold and 1.98 V
+   read 2.18 V on the buffer nfet's drain two nanoseconds after DRV_EN. The rails float in power-down,
+   and the header stepped them up before the footers held the inverter sources. A weak pull-down on the
+   header gate alone gave 2.14 V, because the header still conducted with or before the footers. The
+   header gates now have their own receiver, whose weak pull-down waits for the footer gate.
+
+Held level past 50 mV at crossings (open)
+   The replica draws under 1 uA and cannot follow the buffer header's drop, which comes from the
+   buffer's own current. At ff, -40 C, 1.98 V with low passives the powerdown bench held the input
+   61.3 mV below its running level, and at fs, 85 C, 1.98 V 55.8 mV above it. A buffer-alone deck with its
+   driver load, which agrees with the powerdown bench within 1 mV, read -62 to -88 mV at ff, -40 C and
+   -71 to -73 mV at sf, -40 C with the buffer still on VDDD, and -52.5 mV at fs, -40 C, 1.62 V with the
+   header on VDD. At the locked corners from 1.62 to 1.98 V it reads -38.1 to +34.9 mV, and ten mismatch
+   seeds spread it by 4.4 to 5.1 mV. The held level only speeds the re-settling at wake-up, which takes
+   about 30 ns while VDDD charges. These crossings stand in signoff/pending.
 
 Gate driver and output core
 ---------------------------
