@@ -2,10 +2,9 @@ burstamp core, pa_core alone into the output transformer
 .include cells/out_xfmr.spice
 
 * rail levels of the whole macro at tt, from 1.62 to 1.98 V
-* The LO buffer and gate driver share the VDDD header with the core and drop about 30 mV across it at
-* tt, so the source sits that far under VDD and the core adds its own drop through r_header. With these
-* values VDDD here sits within 7 mV of the chain bench's at tt (extracted core); other supplies are
-* scaled, not matched.
+* The gate driver shares the VDDD header with the core, so the source sits 30 mV under VDD and the core
+* adds its own drop through r_header. With these values VDDD here sits within 7 mV of the chain bench's
+* at tt (1.665 against 1.671 V, extracted core); other supplies are scaled, not matched.
 * vcas_open and r_bias are the bias generator's open-circuit level and output resistance, and must be
 * taken again whenever bias_gen changes.
 .param vddd_open = {vdd-0.030}

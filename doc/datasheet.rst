@@ -223,6 +223,19 @@ which ramps the supply of bias_gen in 20 ns and in 1 ms.
    carrier cycle, with the band within 1 dB of the final value and the settling time marked
    (``make datasheet-runs``, run folder build/datasheet/wake_tt).
 
+Amplitude model
+---------------
+
+model/burstamp.va (compiled by OpenVAF) models the macro's output for records too long for transistors.
+Its inputs are EN and VDDPA, and it gives the carrier's peak voltage at RFOUT as an envelope, with the
+sequencer's counted delays and the wake-up settling, and the DC current from VDDPA. Its parameters come
+from block runs at the corner: a short wake record, bias_gen, and pa_core alone at four supplies that
+leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.081 dB
+at every corner (row model_agreement, sign-off run, extracted pa_core). ``make model-bursts`` runs 120
+bursts of 11 to 256 clock cycles on the model fitted at tt: every burst settles within 1 dB, in 86.1 to
+98.7 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
+the line in the supply figure above.
+
 Device stress
 -------------
 
@@ -251,7 +264,9 @@ Design checks
 
 The rows below check the design and its models rather than describe the macro to its user. The drift
 row bounds the error left by the 60 ns chain run. The core bench runs pa_core alone from its own
-extraction, with its inputs driven through the last driver's output resistance.
+extraction, with its inputs driven through the last driver's output resistance at the chain's duty at
+tt. The model row compares the Verilog-A amplitude model, fitted at each corner to runs of pa_core alone
+at four other supplies, with the whole chain at the corner's own supply.
 
 .. include:: datasheet_tables.rst
    :start-after: .. checks-start
@@ -303,6 +318,9 @@ Limitations
 - Only the second harmonic at RFOUT is measured. The higher harmonics and the spectrum of a burst's
   edges are not.
 - No noise figure is given, because ngspice has no periodic noise analysis.
+- Away from the four corners, at crossings of process, supply, temperature and passives, the held LO
+  input misses its 50 mV bound by up to 11 mV at three crossings (doc/crossed_corners.rst). It only
+  lengthens the buffer's re-settling at wake-up, which takes about 30 ns while VDDD charges.
 
 Generating the tables and curves
 --------------------------------

@@ -7,6 +7,8 @@ its clean-clone sign-off run and chain runs to 200 ns with the drain nodes saved
 revised plan (the pa_core and pa_supply split, the fundamental load, the steady-state rule, the core bench,
 the CPU budget and the layout) was read once more for faults between its parts (DR12 to DR16). Every
 finding below is either fixed in the design or held open, and each names the test or run that covers it.
+Moving the LO buffer's header from VDDD to VDD, made for a crossing of the corners, changed the
+architecture and was reviewed the same way by one reviewer with no part in it (CR1 to CR5).
 Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.toml``.
 
 .. list-table::
@@ -73,8 +75,12 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
    * - DR8
      - medium
      - A model fitted through three runs around the corner's supply returns the compared run exactly.
-     - Fit on four supplies that leave out the corner's own; compare with the whole chain.
-     - Open until the model exists (signoff/pending).
+     - Fit on four supplies that leave out the corner's own, with VDD and VDDPA moved together;
+       compare with the whole chain at the corner's own supply. The core runs are driven by the gate
+       driver's output recorded in the short wake record, so a fault in the drive path moves both
+       sides; the model-moving fault sits in the transformer.
+     - Row model_agreement at every corner; the planted fault xfmr_secondary_q, which moves the
+       model's fitted power and is caught by the pout row.
    * - DR9
      - medium
      - A 2 us power-down run with the LO running costs 10 to 17 CPU minutes.
@@ -167,7 +173,7 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
        had no way to its budget.
      - The model fits core bench runs, the model-moving fault is caught by the pout row, and powerdown
        averages fewer cycles.
-     - CI wall time printed by .ci/run. The model bench is not built yet (signoff/pending).
+     - CI wall time printed by .ci/run; the model bench's own time in the README.
    * - DR14
      - medium
      - A 0.05 dB drift limit between windows 8.2 ns apart lets 0.28 dB of error through with a 50 ns time
@@ -189,3 +195,37 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - Every switch and cascode finger is contacted at both ends, and the gate path is held under 3 ohm
        per side by hand estimate.
      - Layout notes in the README; row core_drain_eff and drain_eff on the extracted core.
+   * - CR1
+     - medium
+     - The bias-hold replica draws under 1 uA and cannot follow the buffer header's drop, which grows
+       with the buffer's own current (116 to 271 mV). The powerdown bench holds the buffer input
+       61.3 mV off its running level at ff, -40 C, 1.98 V with low passives and 55.8 mV off at fs,
+       85 C, 1.98 V. Some crossings at -40 C missed already with the buffer on VDDD.
+     - None found. The replica header is 5 um long, which centres tt and ff_hot near +/-35 mV.
+     - Row lo_bias_hold_crossed in signoff/crossed.toml, listed in signoff/pending; powerdown added to
+       bin/crossed-corners.
+   * - CR2
+     - low
+     - The weak pull-down on the header gates was driven from DRV_EN, so the headers conducted with the
+       footers or up to 1.5 ns before them, and only the slow ramp kept the buffer outputs under
+       1.98 V.
+     - The pull-down's gate is the footer gate net, so the headers wait for the footers.
+     - Row stress_nfet at 1.98 V at every corner.
+   * - CR3
+     - low
+     - DR5 here, the failure notes, two cell and bench comments and the plan's power-down levels still
+       placed the buffer on VDDD.
+     - Reworded. In power-down the buffer rails float between about 0.9 and 1.2 V behind the headers.
+     - Reading.
+   * - CR4
+     - low
+     - At ss_hot and 1.62 V, VDDD is at 0.80 V when SW_EN rises, and the output settles 46 ns after SW_EN
+       against the plan's 20 ns. This predates the change.
+     - None. The wake-up row holds.
+     - Row wakeup at every corner.
+   * - CR5
+     - low
+     - At the 1.62 V crossings the switch-gate duty is 43.4 to 44.3 %, against the plan's 50 +/- 3 %.
+       It was 43.2 % at ff, 85 C, 1.62 V before the change.
+     - None. Output power and efficiency hold there.
+     - bin/crossed-corners, recorded in doc/crossed_corners.rst.

@@ -127,7 +127,8 @@ Buffer outputs kicked to 2.18 V by the header
 Held level past 50 mV at crossings (open)
    The replica draws under 1 uA and cannot follow the buffer header's drop, which comes from the
    buffer's own current. At ff, -40 C, 1.98 V with low passives the powerdown bench held the input
-   61.3 mV below its running level, and at fs, 85 C, 1.98 V 55.8 mV above it. A buffer-alone deck with its
+   61.3 mV below its running level, at fs, -40 C, 1.62 V with high passives 54.1 mV below it, and at
+   fs, 85 C, 1.98 V 55.8 mV above it (bin/crossed-corners). A buffer-alone deck with its
    driver load, which agrees with the powerdown bench within 1 mV, read -62 to -88 mV at ff, -40 C and
    -71 to -73 mV at sf, -40 C with the buffer still on VDDD, and -52.5 mV at fs, -40 C, 1.62 V with the
    header on VDD. At the locked corners from 1.62 to 1.98 V it reads -38.1 to +34.9 mV, and ten mismatch
@@ -184,16 +185,18 @@ Duty cycle of 62 % at ss_cold
    stronger last-stage nfet was kept. A larger NAND with a larger third driver stage, and larger NAND and
    second-stage pfets, each cost the ss_cold gate edges. The wider run header brought ss_cold to 47.7 %
    (chain, extracted), but the LO buffer's wider header and footer moved ss_hot to 45.4 % and ff_hot to
-   45.7 %, outside 50 +/- 3 %. Those are the best figures kept with every row met, and the target stays
-   unmet at those two corners.
+   45.7 %, outside 50 +/- 3 %. With the buffer's header later moved to VDD the four corners read 48.2,
+   49.9, 48.2 and 47.7 % (sign-off run, extracted), inside the target; the 1.62 V crossings still read
+   43.6 to 44.3 % (doc/crossed_corners.rst).
 
 Output power under 11 dBm at ss_hot
    The target before drawing was 11 dBm at every corner. The X2 = 0.5 retune gave 11.15 dBm at ss_hot on
    the schematic. On the extracted core a 2800 um run header gave 11.93 dBm but 2.046 V on the first
    driver stage at 1.98 V, and a 1400 um run header with the slow turn-on gave 11.38 dBm but left the LO
    buffer's running level unsettled at ss_hot, so the powerdown bench gave no figure. The kept circuit gives
-   10.74 dBm at ss_hot in the chain and 10.70 dBm after wake-up (sign-off run, extracted), which meets the specification's 10 dBm but not the
-   11 dBm target.
+   10.74 dBm at ss_hot in the chain and 10.70 dBm after wake-up (sign-off run, extracted), which meets the
+   specification's 10 dBm but not the 11 dBm target. With the buffer's header later moved to VDD it reads
+   11.22 dBm in the chain and 11.20 dBm after wake-up (sign-off run, extracted), and the target is met.
 
 Decoupling 33 times smaller than drawn
    The kit's cap_mim_m3_1 uses its mult parameter only in the mismatch term, so mult=33 simulated one
