@@ -29,8 +29,9 @@ Every figure below comes from one revision of the sources. The extracted figures
 capacitance extraction with the fingers merged back, see Layout) and every other block from its
 schematic. The schematic figures come from `signoff sim signoff/burstamp.toml chain wake powerdown
 --schematic` (`make datasheet-runs`), with pa_core as drawn in cells/pa_core.spice and no wire loads on
-it. Only the model row comes from the Verilog-A model. The sign-off run ends `SIGNOFF PASS`, and so do
-`signoff run signoff/pa_core.toml` and the mismatch, fault and sequencer checks within them. The stress
+it. Only the model row comes from the Verilog-A model. `signoff run signoff/burstamp.toml` and
+`signoff run signoff/pa_core.toml` end `SIGNOFF PASS`. `signoff run signoff/crossed.toml` ends
+`SIGNOFF OPEN`, with the held LO input at three crossings pending (see Crossed corners). The stress
 rows run at 1.98 V. Stretch rows are printed and gate nothing. Each cell gives schematic / extracted.
 
 | Figure (bench) | Specification | tt | ss_cold | ss_hot | ff_hot |
@@ -92,9 +93,10 @@ the stage does not switch at zero voltage (doc/failures.rst).
 
 ## Running it
 
-The project needs ngspice 45 with XSPICE code models and its `vlnggen` script, Verilator 5 and a C++
-compiler, Yosys with `read_slang`, Magic and KLayout with a Python that imports `klayout.db` (named by
-`$PYTHON_EXE`), the SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy, and
+The project needs ngspice 45 with XSPICE code models, OSDI and its `vlnggen` script, Verilator 5 and a C++
+compiler, Icarus Verilog 13, OpenVAF, Yosys with `read_slang`, OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, Magic and KLayout with a Python that imports `klayout.db` (named by `$PYTHON_EXE`), the
+SKY130 kit under `$PDK_ROOT`, Python 3.11 with NumPy and Matplotlib, and
 `signoff`, the sign-off command of this workplace, which judges every row of the specification. Only
 a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 stands in `signoff/pending`.
@@ -294,7 +296,10 @@ instead.
 
 (sign-off run, extracted core). The fit residual is under 0.007 dB. At ss_cold the corner's own 1.62 V
 lies below the fitting points, and the extrapolation costs most of the 0.08 dB. The wake settling above is
-from the model bench's own 190 ns record.
+from the model bench's own 190 ns record. Away from the corner's own supply the model is less close: fitted
+at tt, it reads 0.35 dB above the chain at 1.62 V and 0.11 dB below it at 1.98 V (chain runs of
+`make datasheet-runs` against doc/model_supply.csv), because its core runs take the drive recorded at
+1.8 V and only scale its levels.
 
 `make model-bursts` fits the model at tt through the same bench and then runs 120 bursts of 11 to 256
 clock cycles (fixed seed) and output power from 1.62 to 1.98 V on the model alone. Every burst settled
