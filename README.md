@@ -392,7 +392,8 @@ CI runs; the hold misses stand in signoff/pending.
 
 Times are read off the run folders of the sign-off run (eight runs at once on 8 cores). The whole
 `signoff run signoff/burstamp.toml` took 388 s of wall time and 43 CPU minutes, the spec check 325 s and
-the three planted faults 62 s.
+the three planted faults 62 s. A whole `.ci/run` on a clean clone, with the build, the tests and the three
+configurations, took 664 s on 8 cores.
 
 ## Open items
 
