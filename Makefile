@@ -67,6 +67,7 @@ build/model/burstamp.osdi: model/burstamp.va
 	mkdir -p build/model
 	rm -f $@
 	openvaf $< -o $@ > build/model/openvaf.log 2>&1 || { cat build/model/openvaf.log; exit 1; }
+	test -f $@
 
 # fits the model at tt through its own bench, then runs the bursts and the supply sweep on the model alone
 model-bursts: all

@@ -9,6 +9,7 @@ import numpy as np
 
 from burstamp import measure
 from burstamp.datasheet import DatasheetError, core_netlists, read_values
+from burstamp.model import cycle_envelope
 
 F0 = measure.F0
 SUPPLY_RUN = "build/datasheet/chain_supply"
@@ -89,12 +90,8 @@ def read_model(path, corner="tt"):
 
 def envelope(time, value, f0=F0):
     """(end of each whole carrier cycle from the record's start, carrier amplitude over that cycle)."""
-    cycles = int(math.floor((time[-1] - time[0]) * f0 + 1e-9))
-    if cycles < 1:
-        raise CurveError("the record is shorter than one carrier cycle")
-    ends = time[0] + np.arange(1, cycles + 1) / f0
-    amplitude = np.array([abs(measure.harmonic(time, value, stop, 1, 1, f0)) for stop in ends])
-    return ends, amplitude
+    middles, amplitude = cycle_envelope(time, value, time[0], time[-1], f0)
+    return middles + 0.5 / f0, amplitude
 
 
 def footer(figure, text):

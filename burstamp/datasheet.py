@@ -208,15 +208,15 @@ def read_pending(path, config):
 def read_rows(config, root=ROOT):
     """[[spec]] rows of a configuration and of the files that it includes, by name."""
     rows = {}
-    todo = [config]
-    while todo:
-        path = Path(root) / todo.pop()
+    unread = [config]
+    while unread:
+        path = Path(root) / unread.pop()
         try:
             settings = tomllib.loads(path.read_text())
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise DatasheetError(f"{path}: {error}") from None
         included = settings.get("include", [])
-        todo += [included] if isinstance(included, str) else included
+        unread += [included] if isinstance(included, str) else included
         rows.update({row["name"]: row for row in settings.get("spec", [])})
     return rows
 

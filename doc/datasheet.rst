@@ -322,7 +322,8 @@ Limitations
 - No noise figure is given, because ngspice has no periodic noise analysis.
 - Away from the four corners, at crossings of process, supply, temperature and passives, the held LO
   input misses its 50 mV bound by up to 11 mV at three crossings (doc/crossed_corners.rst). It only
-  lengthens the buffer's re-settling at wake-up, which takes about 30 ns while VDDD charges.
+  lengthens the buffer's re-settling at wake-up, which takes about 30 ns while VDDD charges (review runs
+  of the buffer alone, schematic).
 
 Generating the tables and curves
 --------------------------------

@@ -91,7 +91,8 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - low
      - The 50 ns stretch cannot be reached with the planned counts.
      - The plan states what the stretch needs.
-     - Row wakeup_stretch, printed.
+     - Rows wakeup and wakeup_stretch, printed: 90.6 to 123.8 ns (sign-off run, extracted core), under
+       150 ns and over the 50 ns stretch.
    * - DR11
      - low
      - Capacitance-only extraction leaves out the strap resistance of pa_core.

@@ -106,20 +106,22 @@ Switches missed cycles at ss, -40 C, 1.62 V and low passives
    feedback resistor and coupling capacitor at their high values, and NAND pull-downs 1.5 times wider all
    still oscillated (scratch copies, chain at that crossing). A first driver stage at the buffer's 4:1
    ratio was stable but left the switch gates high for the whole cycle at ss_cold. The buffer's header
-   now takes VDD (35 um, 116 to 271 mV of drop over the corners and supplies), and the crossing reads
-   10.67 dBm. The change also raised the chain at ss_hot from 10.74 to 11.22 dBm and its gate duty from
-   45.4 to 48.2 % (chain, extracted core). The crossing is a row of signoff/crossed.toml.
+   now takes VDD (35 um, 116 to 271 mV of drop over the corners and supplies in review runs of the
+   buffer alone), and the crossing reads 10.67 dBm (bin/crossed-corners, extracted core). The change also
+   raised the chain at ss_hot from 10.74 to 11.22 dBm and its gate duty from 45.4 to 48.2 % (sign-off
+   runs before and after, extracted core). The crossing is a row of signoff/crossed.toml.
 
 Held level off by 55 mV at ff_hot with the header on VDD
    The header's drop grows with the buffer's current, to 271 mV at ff_hot against 160 mV at tt, so the
-   rail no longer sits where it did on VDDD at ff_hot (1.71 V against about 1.80 V), and the powerdown
-   bench held the input 55.6 mV above its running level there (-26.7 mV at tt). A replica header of
-   4 um gave +40.5 and -32.2 mV, and one of 5 um +34.5 and -34.4 mV (ss_cold -7.9 mV, ss_hot +7.8 mV).
-   The replica header is 5 um long.
+   rail no longer sits where it did on VDDD at ff_hot (1.71 V against about 1.80 V, chain with the rail
+   probed on a scratch copy of the deck), and the powerdown bench held the input 55.6 mV above its
+   running level there (-26.7 mV at tt). A replica header of 4 um gave +40.5 and -32.2 mV, and one of
+   5 um +34.5 and -34.4 mV (ss_cold -7.9 mV, ss_hot +7.8 mV). These are signoff sim runs of the powerdown
+   bench, extracted core. The replica header is 5 um long.
 
 Buffer outputs kicked to 2.18 V by the header
    With the header on VDD and driven from the fast enable receiver, the wake bench at ss_cold and 1.98 V
-   read 2.18 V on the buffer nfet's drain two nanoseconds after DRV_EN. The rails float in power-down,
+   read 2.18 V on the buffer nfet's drain two nanoseconds after DRV_EN (signoff sim, extracted core). The rails float in power-down,
    and the header stepped them up before the footers held the inverter sources. A weak pull-down on the
    header gate alone gave 2.14 V, because the header still conducted with or before the footers. The
    header gates now have their own receiver, whose weak pull-down waits for the footer gate.
@@ -132,8 +134,9 @@ Held level past 50 mV at crossings (open)
    driver load, which agrees with the powerdown bench within 1 mV, read -62 to -88 mV at ff, -40 C and
    -71 to -73 mV at sf, -40 C with the buffer still on VDDD, and -52.5 mV at fs, -40 C, 1.62 V with the
    header on VDD. At the locked corners from 1.62 to 1.98 V it reads -38.1 to +34.9 mV, and ten mismatch
-   seeds spread it by 4.4 to 5.1 mV. The held level only speeds the re-settling at wake-up, which takes
-   about 30 ns while VDDD charges. These crossings stand in signoff/pending.
+   seeds spread it by 4.4 to 5.1 mV (buffer-alone runs of the review). The held level only sets how long
+   the input takes to re-settle at wake-up, about 30 ns while VDDD charges (same runs). These crossings
+   stand in signoff/pending.
 
 Gate driver and output core
 ---------------------------
@@ -348,7 +351,19 @@ Stale probe list after the pa_supply split
 Core bench driven at 50 % duty
    The core bench drove IN_P and IN_N at 50 % duty, and the gated last stage stretched that to 68 % at
    both switch gates, so the gates overlapped for a third of the period. The core bench then read 14.45
-   dBm at tt and 13.53 dBm at ss_cold where the chain read 13.88 and 11.54. With the chain's own recorded
+   dBm at tt and 13.53 dBm at ss_cold (signoff sim, extracted core) where the chain read 13.88 and 11.54
+   (sign-off run before the change). With the chain's own recorded
    drive in place of the pulse sources the core matched the chain within 0.03 dB at tt and ss_cold. The
    bench now drives both sides high for 42 % of the period, which matches the chain's gate duty at tt
    (13.885 dBm and 48.3 % against 13.899 dBm and 48.3 %).
+
+Held level of a millivolt read as a missing prefix
+   At ss, -40 C, 1.62 V with low passives the powerdown bench held the buffer input 0.65 mV from its
+   running level, and signoff took the figure for one printed without its unit's prefix and gave the row
+   no value (bin/crossed-corners). The reading is right, so the powerdown bench lists lo_hold_error_mv
+   under as_printed in both configurations that run it.
+
+Model lag on VDDD started at DRV_EN
+   A first model multiplied in a VDDD lag started at DRV_EN, which misread the tail of the wake envelope
+   and put the model 0.19 dB from the chain at ss_cold (model bench, extracted core). The lag was removed;
+   the sag and run-header lags after SW_EN follow the tail, and the bench reads 0.081 dB there.

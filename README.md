@@ -150,8 +150,9 @@ MIM tops the stack's own capacitance up to that value. VCAS sits about 50 mV und
 cascodes the most overdrive that the supply allows.
 
 The driver chain and the last stage run from VDDD. The LO buffer runs from VDD behind its own header, which
-drops 116 to 271 mV over the corners and supplies, so the core's current steps on VDDD do not reach its
-trip point (doc/failures.rst, doc/crossed_corners.rst). The run header is sized so that VDDD stays
+drops 116 to 271 mV over the corners and supplies (review runs of the buffer alone, schematic), so the
+core's current steps on VDDD do not reach its trip point (doc/failures.rst, doc/crossed_corners.rst). The
+run header is sized so that VDDD stays
 near 1.48 V at 1.62 V and ss_cold, where the 0.15 um chain still switches every cycle, and at 1.84 to
 1.86 V at 1.98 V, where the Miller kicks on the driver nodes stay under 1.98 V. Its gate falls over about 10 ns, so
 VDDD rises from below when SW_EN comes while VDDD is still charging through the idle header.
