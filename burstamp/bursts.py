@@ -176,11 +176,6 @@ def read_fit(folder):
         raise ModelError(f"{found[0]}: unreadable fit ({error})") from None
 
 
-def steady_amplitude(parameters, supply):
-    offset = supply - parameters["vref"]
-    return parameters["amp0"] + parameters["amp1"] * offset + parameters["amp2"] * offset ** 2
-
-
 def run(fit_folder, work, doc):
     corner, supply, parameters = read_fit(fit_folder)
     if corner != "tt":
@@ -206,7 +201,8 @@ def run(fit_folder, work, doc):
     done = model.Runner(work).run(jobs)
 
     record = done["bursts"]["bursts.raw"]
-    amplitude = steady_amplitude(parameters, supply)
+    amplitude = float(model.polynomial([parameters[name] for name in ("amp0", "amp1", "amp2")], supply,
+                                       parameters["vref"]))
     results, counted = measure_bursts(record.time, record["v(rfout)"], record["v(en)"], supply, amplitude)
     if len(results) != len(bursts):
         raise ModelError(f"the record holds {len(results)} EN bursts where {len(bursts)} were sent")
