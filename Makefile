@@ -37,26 +37,33 @@ build/gen/wake_probes.inc: $(CELLS) burstamp/probes.py
 	mkdir -p build/gen
 	$(PYTHON) -m burstamp.probes $@ $(CELLS)
 
-layout: build/layout/pa_core.gds doc/pa_core_layout.png
+# every block with a script in layout/ is drawn, extracted and pictured
+BLOCKS = pa_core lo_buffer gate_driver bias_gen pa_supply
+DRAWN = $(filter $(BLOCKS),$(patsubst layout/%.py,%,$(wildcard layout/*.py)))
 
-build/layout/pa_core.gds: layout/pa_core.py cells/pa_core.spice
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=doc/%_layout.png)
+
+build/layout/%.gds: layout/%.py layout/kit.py cells/%.spice
 	mkdir -p build/layout
-	$(KLAYOUT_PYTHON) layout/pa_core.py $@
+	$(KLAYOUT_PYTHON) layout/$*.py $@
 
-# the picture is committed, so it is remade only when the layout changes
-doc/pa_core_layout.png: build/layout/pa_core.gds layout/pa_core_png.py
-	klayout -zz -r layout/pa_core_png.py -rd gds=$< -rd png=$@
+# the pictures are committed, so each is remade only when its layout changes
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=$@
 
-extract: build/extract/pa_core.spice
+extract: $(DRAWN:%=build/extract/%.spice)
+
+.PRECIOUS: build/layout/%.gds build/extract/%.magic.spice
 
 # Magic exits 0 on a failed read, so the netlist itself is checked
-build/extract/pa_core.magic.spice: build/layout/pa_core.gds layout/pa_core_extract.tcl
-	rm -rf build/extract && mkdir -p build/extract
-	cd build/extract && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa_core_extract.tcl > magic.log 2>&1
-	grep -q "^.subckt pa_core" $@
+build/extract/%.magic.spice: build/layout/%.gds layout/extract.tcl
+	rm -rf build/extract/$* && mkdir -p build/extract/$*
+	cd build/extract/$* && CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl > magic.log 2>&1
+	grep -q "^.subckt $*" build/extract/$*/$*.magic.spice
+	mv build/extract/$*/$*.magic.spice $@
 
-build/extract/pa_core.spice: build/extract/pa_core.magic.spice cells/pa_core.spice burstamp/fingers.py
-	$(PYTHON) -m burstamp.fingers $< cells/pa_core.spice $@ --source build/layout/pa_core.gds
+build/extract/%.spice: build/extract/%.magic.spice cells/%.spice burstamp/fingers.py
+	$(PYTHON) -m burstamp.fingers $< cells/$*.spice $@ --source build/layout/$*.gds
 
 .PHONY: model model-bursts
 

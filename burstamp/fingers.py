@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 SUMMED = ("w", "ad", "as", "pd", "ps")
+FIXED_WIDTH = re.compile(r"(sky130_fd_pr__res_x?high_po)_(\d+)p(\d+)")
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?[a-zA-Z]*")
 
 
@@ -164,7 +165,7 @@ def read_schematic(path, name):
 
 
 def instance_name(schematic, model, nodes, taken):
-    """The schematic instance on the same nets, and whether its drain is our source."""
+    """The schematic instance on the same nets, and whether its drain (or first end) is our other one."""
     for name, wanted, wanted_model in schematic:
         if name in taken or wanted_model != model or len(wanted) != len(nodes):
             continue
@@ -172,7 +173,21 @@ def instance_name(schematic, model, nodes, taken):
             return name, False
         if len(nodes) == 4 and wanted == [nodes[2], nodes[1], nodes[0], nodes[3]]:
             return name, True
+        if len(nodes) == 3 and "__res_" in model and wanted == [nodes[1], nodes[0], nodes[2]]:
+            return name, True
     return None, False
+
+
+def resistor_line(line):
+    """Magic names a precision poly resistor by its fixed width (res_high_po_0p35); the schematic gives w."""
+    words = line.split()
+    for index, word in enumerate(words):
+        match = FIXED_WIDTH.fullmatch(word)
+        if match:
+            words[index] = match.group(1)
+            words.insert(index + 1, f"w={match.group(2)}.{match.group(3)}")
+            return " ".join(words)
+    return line
 
 
 def write(netlist, devices, schematic, source):
@@ -195,11 +210,14 @@ def write(netlist, devices, schematic, source):
         text = " ".join(f"{key}={values[key]:.6g}" for key in ("w", "l", "ad", "as", "pd", "ps"))
         lines.append(f"{name or f'X{index}'} {' '.join(nodes)} {device.model} {text} nf={device.fingers}")
     for index, line in enumerate(netlist.others, len(devices)):
+        line = resistor_line(line)
         words = line.split()
         nodes = [word for word in words[1:] if "=" not in word]
-        name, _ = instance_name(instances, nodes[-1], nodes[:-1], taken)
+        name, flipped = instance_name(instances, nodes[-1], nodes[:-1], taken)
         taken.add(name)
-        lines.append(f"{name or f'X{index}'} " + line.split(None, 1)[1])
+        if flipped:
+            words[1], words[2] = words[2], words[1]
+        lines.append(f"{name or f'X{index}'} " + " ".join(words[1:]))
     order = {name.lower(): index for index, (name, _, _) in enumerate(instances)}
     lines.sort(key=lambda line: order.get(line.split()[0].lower(), len(order)))
     lines = header + lines

@@ -97,3 +97,13 @@ def test_missing_port_fails(tmp_path):
     schematic.write_text(SCHEMATIC.read_text().replace("VDD VSS", "VDD VSS EN"))
     with pytest.raises(ValueError, match="ports differ"):
         fingers.main([str(EXTRACTED), str(schematic), str(tmp_path / "out.spice")])
+
+
+def test_fixed_width_resistor_takes_the_schematic_model_and_node_order(tmp_path):
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED.read_text().replace(".ends", "X7 mid Y VSS sky130_fd_pr__res_high_po_1p41 l=7.2\n.ends"))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace(".ends", "xr Y mid VSS sky130_fd_pr__res_high_po w=1.41 l=7.2\n.ends"))
+    output = tmp_path / "cell.spice"
+    fingers.main([str(extracted), str(schematic), str(output)])
+    assert "xr Y mid VSS sky130_fd_pr__res_high_po w=1.41 l=7.2" in output.read_text()

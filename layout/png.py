@@ -1,5 +1,5 @@
-# Picture of the drawn core for the README, remade from the built GDS by make layout:
-# klayout -zz -r layout/pa_core_png.py -rd gds=build/layout/pa_core.gds -rd png=doc/pa_core_layout.png
+# Picture of a drawn block for the README, remade from the built GDS by make layout:
+# klayout -zz -r layout/png.py -rd gds=build/layout/CELL.gds -rd png=doc/CELL_layout.png
 import os
 
 import pya

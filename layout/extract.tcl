@@ -1,7 +1,8 @@
 crashbackups stop
 drc off
-gds read ../layout/pa_core.gds
-load pa_core
+set cell $::env(CELL)
+gds read ../../layout/$cell.gds
+load $cell
 select top cell
 expand
 extract do local
@@ -12,5 +13,5 @@ ext2spice subcircuit top on
 ext2spice format ngspice
 ext2spice scale off
 ext2spice cthresh 0
-ext2spice -o pa_core.magic.spice
+ext2spice -o $cell.magic.spice
 quit -noprompt
