@@ -1,9 +1,7 @@
 burstamp chain, whole macro transmitting at steady state
 .include cells/burstamp_analog.spice
 
-* separate supplies
-vvdd VDD 0 {vdd}
-vvddpa VDDPA 0 {vdd}
+.include benches/package.inc
 
 .include benches/lo_drive.inc
 

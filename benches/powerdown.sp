@@ -3,9 +3,7 @@ burstamp powerdown, macro and synthesised sequencer idle with CLK and LO running
 .include build/synth/wake_seq_cells.spice
 .csparam supply = {vdd}
 
-* separate supplies
-vvdd VDD 0 {vdd}
-vvddpa VDDPA 0 {vdd}
+.include benches/package.inc
 
 .include benches/lo_drive.inc
 

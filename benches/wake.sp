@@ -2,9 +2,7 @@ burstamp wake, sequencer and macro from power-down through one burst
 .include cells/burstamp_analog.spice
 .include build/gen/wake_probes.inc
 
-* separate supplies
-vvdd VDD 0 {vdd}
-vvddpa VDDPA 0 {vdd}
+.include benches/package.inc
 
 .include benches/lo_drive.inc
 
@@ -29,7 +27,7 @@ xbuffer_switch switch_raw 0 0 VDD VDD SW_EN sky130_fd_sc_hd__buf_2
 xdut VDD VDDPA 0 LO_P LO_N RFOUT BIAS_EN DRV_EN SW_EN burstamp_analog
 rload RFOUT 0 50
 
-.save v(rfout) v(en) v(sw_en) i(vvdd) i(vvddpa)
+.save v(rfout) v(en) v(sw_en) i(vvdd) i(vvddpa) v(vdd) v(vddpa)
 .options method=gear
 .tran 1p 277.625n 0 2p
 

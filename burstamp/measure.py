@@ -193,6 +193,13 @@ def largest_difference(time, traces: dict[str, np.ndarray], pairs) -> tuple[floa
     return worst, label
 
 
+def rise_above(time, value, level) -> float:
+    """Largest excursion of a trace above a level, negative when it stays below."""
+    if len(time) < 2 or len(value) != len(time):
+        raise MeasureError("a supply trace needs at least two points, one per time")
+    return float(np.max(value)) - level
+
+
 def figure(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -389,6 +396,8 @@ def wake():
     figure("cascode_vgs_max_v", vgs_max)
     figure("gate_before_switch_v", gate_early)
     figure("switch_on_ns", 1e9 * (switch_on - result.enable_rise))
+    figure("vdd_excursion_mv", 1e3 * rise_above(time, record["v(vdd)"], vdd))
+    figure("vddpa_excursion_mv", 1e3 * rise_above(time, record["v(vddpa)"], vdd))
 
 
 CLOCK_PERIOD = 1 / 64e6

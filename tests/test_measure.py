@@ -138,6 +138,25 @@ def test_largest_difference_names_the_worst_pair_in_either_order(order):
     assert label == "m1 d-s"
 
 
+
+@pytest.mark.parametrize("peak_first", [True, False])
+def test_rise_above_the_supply_either_way_round(peak_first):
+    time = np.linspace(0, 10e-9, 101)
+    value = np.full(101, 1.97)
+    value[20 if peak_first else 80] = 2.005
+    value[80 if peak_first else 20] = 1.93
+    assert measure.rise_above(time, value, 1.98) == pytest.approx(0.025)
+
+
+def test_rise_above_of_a_supply_that_stays_below_is_negative():
+    time = np.linspace(0, 1e-9, 11)
+    assert measure.rise_above(time, np.full(11, 1.95), 1.98) == pytest.approx(-0.03)
+
+
+def test_rise_above_of_a_truncated_trace_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.rise_above(np.linspace(0, 1e-9, 11), np.full(5, 1.95), 1.98)
+
 def write_raw(path, names, data, points=None, flags="real"):
     data = np.asarray(data, dtype="<f8")
     header = ["Title: test record", "Plotname: Transient Analysis", f"Flags: {flags}",
