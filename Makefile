@@ -3,8 +3,6 @@ KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.s
 CELLS = cells/lo_buffer.spice cells/gate_driver.spice cells/pa_core.spice cells/pa_supply.spice cells/bias_gen.spice \
 	cells/out_xfmr.spice cells/burstamp_analog.spice
 CONFIG = signoff/burstamp.toml
-CORE_CONFIG = signoff/pa_core.toml
-CROSSED_CONFIG = signoff/crossed.toml
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
@@ -82,19 +80,19 @@ model-bursts: all
 	signoff sim $(CONFIG) model --corner tt --out build/model/bursts_fit
 	$(PYTHON) -m burstamp.bursts build/model/bursts_fit build/model/bursts doc
 
+# every configuration in signoff/, the locked limits file aside
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 test: all
-	$(PYTHON) -m pytest -q tests; tests=$$?; \
-	signoff run $(CONFIG); macro=$$?; \
-	signoff run $(CORE_CONFIG); core=$$?; \
-	signoff run $(CROSSED_CONFIG); crossed=$$?; \
-	exit $$(( tests || macro || core || crossed ))
+	$(PYTHON) -m pytest -q tests; status=$$?; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run $(CONFIG); macro=$$?; signoff run $(CORE_CONFIG); core=$$?; \
-	signoff run $(CROSSED_CONFIG); crossed=$$?; exit $$(( macro || core || crossed ))
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 typical: all
 	signoff sim $(CONFIG) chain --corner tt --samples 0
