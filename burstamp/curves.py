@@ -9,7 +9,6 @@ import numpy as np
 
 from burstamp import measure
 from burstamp.datasheet import DatasheetError, core_netlists, read_values
-from burstamp.model import cycle_envelope
 
 F0 = measure.F0
 SUPPLY_RUN = "build/datasheet/chain_supply"
@@ -90,7 +89,7 @@ def read_model(path, corner="tt"):
 
 def envelope(time, value, f0=F0):
     """(end of each whole carrier cycle from the record's start, carrier amplitude over that cycle)."""
-    middles, amplitude = cycle_envelope(time, value, time[0], time[-1], f0)
+    middles, amplitude = measure.cycle_envelope(time, value, time[0], time[-1], f0)
     return middles + 0.5 / f0, amplitude
 
 

@@ -111,6 +111,26 @@ def carrier_dbm(time, value, stop, cycles, load=50.0, f0=F0) -> float:
     return 10 * math.log10(power / 1e-3)
 
 
+def dbm_of(amplitude, load=50.0):
+    if not amplitude > 0:
+        raise MeasureError(f"no output amplitude ({amplitude:.4g} V)")
+    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
+
+
+def amplitude_of(dbm, load=50.0):
+    return math.sqrt(2 * load * 1e-3 * 10 ** (dbm / 10))
+
+
+def cycle_envelope(time, value, start, stop, f0=F0):
+    """Mid-times and carrier amplitudes of the whole cycles from `start` that end by `stop`."""
+    cycles = int(math.floor((stop - start) * f0 + 1e-9))
+    if cycles < 1:
+        raise MeasureError("no whole carrier cycle in the envelope window")
+    ends = start + np.arange(1, cycles + 1) / f0
+    amplitude = np.array([abs(harmonic(time, value, end, 1, 1, f0)) for end in ends])
+    return ends - 0.5 / f0, amplitude
+
+
 def harmonic_dbc(time, value, stop, cycles, order=2, f0=F0) -> float:
     fundamental = abs(harmonic(time, value, stop, cycles, 1, f0))
     overtone = abs(harmonic(time, value, stop, cycles, order, f0))
@@ -401,10 +421,28 @@ def wake():
 
 
 CLOCK_PERIOD = 1 / 64e6
-POWERDOWN_CLOCK_CYCLES = 1
+# the benches' clock crosses VDD/2 half-way up its 100 ps rise
+CLOCK_PHASE = 0.05e-9
+POWERDOWN_CLOCK_CYCLES = 8
 RUNNING_LO_CYCLES = 24
 RUNNING_SETTLED_V = 0.005
 LO_INPUTS = ("xdut.xbuffer.in_p", "xdut.xbuffer.in_n")
+CHARGE_FARADS = 1e-12
+BOARD_SUPPLIES = {"vdd": "v(charge_vdd)", "vddpa": "v(charge_vddpa)"}
+
+# VDD into each block, as the charge through the bench's ammeters (positive into the block). The gate
+# driver and the core's last stage draw from VDDD, which pa_supply passes on from VDD, so their VDDD share
+# is moved from pa_supply to them.
+BLOCK_PROBES = {
+    "lo_buffer": (("v(charge_lo_buffer)", 1),),
+    "gate_driver": (("v(charge_gate_driver)", 1),),
+    "pa_core": (("v(charge_pa_core)", 1), ("v(charge_pa_core_vddd)", 1)),
+    "pa_supply": (("v(charge_pa_supply)", 1), ("v(charge_gate_driver)", -1), ("v(charge_pa_core_vddd)", -1)),
+    "bias_gen": (("v(charge_bias_gen)", 1),),
+    "sequencer": (("v(charge_sequencer)", 1),),
+}
+SPLIT_TOLERANCE = 0.01
+SPLIT_FLOOR = 1e-9
 
 
 def mean_over(time, value, start, stop):
@@ -433,6 +471,55 @@ def clock_mean(time, value, stop, cycles, clock_period=CLOCK_PERIOD, f0=F0) -> f
     return float((ends[0] - ends[1] - ends[2] + ends[3]) / (carrier * (stop - start)))
 
 
+def charge_mean(time, charge, stop, cycles, farads=CHARGE_FARADS, clock_period=CLOCK_PERIOD, f0=F0) -> float:
+    """Mean current over whole clock cycles ending at `stop`, from a node that integrates it on `farads`.
+
+    Both ends are taken as means over one carrier cycle, so that the carrier ripple on the charge drops out.
+    """
+    if cycles < 1 or int(cycles) != cycles:
+        raise MeasureError("the window must hold a whole number of clock cycles")
+    carrier = 1 / f0
+    start = stop - cycles * clock_period
+    _window(time, start - carrier, stop)
+    once = running_integral(time, charge)
+    ends = np.interp([stop, stop - carrier, start, start - carrier], time, once)
+    return float(farads * (ends[0] - ends[1] - ends[2] + ends[3]) / (carrier * (stop - start)))
+
+
+@dataclass
+class SupplySplit:
+    supplies: dict
+    blocks: dict
+
+    @property
+    def total(self) -> float:
+        return sum(self.supplies.values())
+
+
+def supply_split(record, stop, cycles=POWERDOWN_CLOCK_CYCLES, probes=None, tolerance=SPLIT_TOLERANCE,
+                 floor=SPLIT_FLOOR) -> SupplySplit:
+    """Mean current drawn from each board supply, and VDD's current split by block.
+
+    The blocks must add up to VDD's current within `tolerance` of it (or `floor`, if larger), so that a
+    probe left out, doubled or reversed fails instead of moving a block's share.
+    """
+    probes = BLOCK_PROBES if probes is None else probes
+    means = {}
+
+    def mean(name):
+        if name not in means:
+            means[name] = charge_mean(record.time, record[name], stop, cycles)
+        return means[name]
+
+    supplies = {supply: -mean(name) for supply, name in BOARD_SUPPLIES.items()}
+    blocks = {block: sum(sign * mean(name) for name, sign in terms) for block, terms in probes.items()}
+    missing = supplies["vdd"] - sum(blocks.values())
+    if abs(missing) > max(tolerance * abs(supplies["vdd"]), floor):
+        raise MeasureError(f"the blocks draw {1e6 * sum(blocks.values()):.4f} uA where VDD gives "
+                           f"{1e6 * supplies['vdd']:.4f} uA; a supply probe is missing or wrong")
+    return SupplySplit(supplies, blocks)
+
+
 def powerdown():
     running = read_raw(run_dir() / "running.raw")
     held = read_raw(run_dir() / "powerdown.raw")
@@ -444,8 +531,7 @@ def powerdown():
         level = float(np.max(held[enable][held.time >= start]))
         if level > 0.1 * vdd:
             raise MeasureError(f"{enable} reaches {level:.3f} V in the power-down window; the sequencer is not idle")
-    supplies = ("i(vvdd)", "i(vvddpa)")
-    current = -sum(clock_mean(held.time, held[name], stop, POWERDOWN_CLOCK_CYCLES) for name in supplies)
+    split = supply_split(held, stop)
 
     # the held level is compared with a running level that has stopped moving
     running_stop = running.time[-1]
@@ -463,7 +549,16 @@ def powerdown():
         print(f"{node}: running {level_running:.4f} V ({1e3 * (level_running - level_before):+.2f} mV over the "
               f"last window), held {level_held:.4f} V")
     worst = max(errors, key=abs)
-    figure("idd_ua", 1e6 * current)
+
+    print(f"power-down current over {POWERDOWN_CLOCK_CYCLES} clock cycles ending at {1e9 * stop:.3f} ns:")
+    for block, current in split.blocks.items():
+        print(f"  {block:12s} {1e9 * current:9.2f} nA from VDD")
+    print(f"  {'unassigned':12s} {1e9 * (split.supplies['vdd'] - sum(split.blocks.values())):9.2f} nA")
+    figure("idd_ua", 1e6 * split.total)
+    for supply, current in split.supplies.items():
+        figure(f"idd_{supply}_ua", 1e6 * current)
+    for block, current in split.blocks.items():
+        figure(f"idd_{block}_ua", 1e6 * current)
     figure("lo_hold_error_mv", 1e3 * abs(worst))
     figure("lo_hold_offset_mv", 1e3 * worst)
 

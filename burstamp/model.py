@@ -2,7 +2,6 @@ import json
 import math
 import os
 import re
-import subprocess
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -10,14 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from burstamp import measure
-from burstamp.measure import F0, MeasureError
+from burstamp.jobs import OSDI, SOURCE, Job, JobError, Runner, model_lines, polynomial, pwl_lines
+from burstamp.measure import CLOCK_PERIOD, CLOCK_PHASE, F0, MeasureError, amplitude_of, cycle_envelope, dbm_of
 
-OSDI = Path("build/model/burstamp.osdi")
-SOURCE = Path("model/burstamp.va")
-
-LOAD = 50.0
-CLOCK_PERIOD = 1 / 64e6
-CLOCK_PHASE = 0.05e-9
 SEQUENCER = Path("rtl/wake_seq.sv")
 SUPPLIES = (1.62, 1.71, 1.80, 1.89, 1.98)
 REFERENCE_SUPPLY = 1.8
@@ -34,7 +28,6 @@ HUBER = 0.02
 SHORTEST_LAG = 0.1e-9
 CORE_VDDD_RESISTANCE = 0.2
 MODEL_STOP = 277.625e-9
-PARALLEL = 2
 
 LEAF_CELLS = ("pa_core", "out_xfmr", "bias_gen", "lo_buffer", "gate_driver", "pa_supply")
 WAKE_SAVES = ("v(rfout)", "v(en)", "v(bias_en)", "v(drv_en)", "v(sw_en)", "v(xdut.drive_p)", "v(xdut.drive_n)",
@@ -62,21 +55,6 @@ def fit_polynomial(supplies, values, order=2, reference=REFERENCE_SUPPLY):
     basis = np.vander(offset, order + 1, increasing=True)
     coefficients, *_ = np.linalg.lstsq(basis, values, rcond=None)
     return coefficients, values - basis @ coefficients
-
-
-def polynomial(coefficients, supply, reference=REFERENCE_SUPPLY):
-    offset = np.asarray(supply, dtype=float) - reference
-    return sum(value * offset ** power for power, value in enumerate(coefficients))
-
-
-def amplitude_of(dbm, load=LOAD):
-    return math.sqrt(2 * load * 1e-3 * 10 ** (dbm / 10))
-
-
-def dbm_of(amplitude, load=LOAD):
-    if not amplitude > 0:
-        raise ModelError(f"no output amplitude ({amplitude:.4g} V)")
-    return 10 * math.log10(amplitude ** 2 / (2 * load) / 1e-3)
 
 
 def minimize(function, start, scale, iterations=1500, tolerance=1e-12):
@@ -186,16 +164,6 @@ def band_settling(time, value, start, final, band):
     return float(time[outside][-1] - start) if np.any(outside) else 0.0
 
 
-def cycle_envelope(time, value, start, stop, f0=F0):
-    """Mid-times and carrier amplitudes of the whole cycles from `start` that end by `stop`."""
-    cycles = int(math.floor((stop - start) * f0 + 1e-9))
-    if cycles < 1:
-        raise MeasureError("no whole carrier cycle in the envelope window")
-    ends = start + np.arange(1, cycles + 1) / f0
-    amplitude = np.array([abs(measure.harmonic(time, value, end, 1, 1, f0)) for end in ends])
-    return ends - 0.5 / f0, amplitude
-
-
 def envelope_settling(ends, amplitude, final, tolerance_db=1.0):
     """End of the last cycle outside tolerance of `final`, measured from the first cycle's start."""
     ratio = np.asarray(amplitude) / final
@@ -250,19 +218,6 @@ def derive(source, title, replace, root, header, netlist, drop=()):
     return out
 
 
-def pwl_lines(name, plus, minus, times, values, repeat):
-    points = " ".join(f"{1e12 * moment:.4f}p {level:.6f}" for moment, level in zip(times, values))
-    text = f"{name} {plus} {minus} pwl({points})" + (" r=0" if repeat else "")
-    words = text.split(" ")
-    lines, line = [], ""
-    for word in words:
-        if len(line) + len(word) > 100:
-            lines.append(line)
-            line = "+"
-        line += " " + word if line else word
-    return lines + [line]
-
-
 def supply_tag(supply):
     return f"{supply:.2f}".replace(".", "p")
 
@@ -272,86 +227,6 @@ def fitting_supplies(corner_supply):
     if len(chosen) != len(SUPPLIES) - 1:
         raise ModelError(f"the corner's supply {corner_supply} V is not one of {SUPPLIES}")
     return chosen
-
-
-# runs
-
-@dataclass
-class Job:
-    name: str
-    deck: object
-    records: tuple
-    stop: float
-    needs: tuple = ()
-    finish: object = None
-    cpu_s: float = 0.0
-
-
-class Runner:
-    """Runs ngspice decks in a folder, at most PARALLEL at once, each after the jobs it needs."""
-
-    def __init__(self, folder):
-        self.folder = Path(folder)
-        (self.folder / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-        self.done = {}
-
-    def start(self, job):
-        lines = job.deck()
-        deck = self.folder / f"{job.name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
-        for record in job.records:
-            (self.folder / record).unlink(missing_ok=True)
-        log = open(self.folder / f"{job.name}.log", "w")
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=log,
-                                   stderr=subprocess.STDOUT)
-        log.close()
-        return process
-
-    def check(self, job, status):
-        log = (self.folder / f"{job.name}.log").read_text(errors="replace")
-        if status != 0:
-            raise ModelError(f"ngspice stopped with status {status} on {job.name}; see {job.name}.log")
-        for sign in ("simulation(s) aborted", "Timestep too small", "error:", "no such vector"):
-            if sign.lower() in log.lower():
-                raise ModelError(f"{job.name}: ngspice reports '{sign}'; see {job.name}.log")
-        records = {}
-        for name in job.records:
-            record = measure.read_raw(self.folder / name)
-            if record.time[-1] < job.stop - 1e-12:
-                raise ModelError(f"{name} ends at {1e9 * record.time[-1]:.3f} ns, short of "
-                                 f"{1e9 * job.stop:.3f} ns")
-            records[name] = record
-        return records
-
-    def run(self, jobs):
-        waiting = list(jobs)
-        running = {}
-        try:
-            while waiting or running:
-                for job in list(waiting):
-                    if len(running) >= PARALLEL:
-                        break
-                    if all(need in self.done for need in job.needs):
-                        waiting.remove(job)
-                        process = self.start(job)
-                        running[process.pid] = (job, process)
-                if not running:
-                    raise ModelError("jobs wait on each other: " + ", ".join(job.name for job in waiting))
-                # wait4 gives each run's own CPU time, which Popen.wait does not
-                pid, status, usage = os.wait4(-1, 0)
-                if pid not in running:
-                    continue
-                job, process = running.pop(pid)
-                process.returncode = os.waitstatus_to_exitcode(status)
-                job.cpu_s = usage.ru_utime + usage.ru_stime
-                records = self.check(job, process.returncode)
-                self.done[job.name] = job.finish(records) if job.finish else records
-        finally:
-            for job, process in running.values():
-                process.kill()
-                process.wait()
-        return self.done
 
 
 # measurements of the runs
@@ -570,18 +445,6 @@ def fit_model(supplies, stages, wake, bias_settle, counts) -> Fit:
                list(current_residual), response, rms, tau_bias, sequencer_phase(wake.switch_on), counts)
 
 
-def model_lines(title, osdi, parameters, sources, stop, record, vectors):
-    """A deck of the compiled model alone, driven by `sources` (lines that set EN and VDDPA)."""
-    values = " ".join(f"{name}={value:.9g}" for name, value in parameters.items())
-    return [title, ".control", f"pre_osdi {osdi}", ".endc", *sources,
-            "nmodel EN VDDPA RFOUT 0 burstamp_fit",
-            f".model burstamp_fit burstamp {values}",
-            "* gear, because trapezoidal steps ring on the stiff time stamps of the model and stall",
-            ".options method=gear",
-            f".tran 1n {1e9 * stop:.3f}n",
-            ".control", "run", f"write {record} {' '.join(vectors)}", ".endc", ".end"]
-
-
 def model_deck(root, osdi, vdd, parameters):
     enable = [line for line in deck_lines(root / "benches/wake.sp") if line.lower().startswith("ven ")]
     if len(enable) != 1:
@@ -660,7 +523,7 @@ def bench():
     bias = runner.done["bias"]
     model = runner.done["model"]
     stages = [runner.done[job.name] for job in cores]
-    fitted_dbm = [dbm_of(polynomial(fit.amplitude, supply)) for supply in supplies]
+    fitted_dbm = [dbm_of(polynomial(fit.amplitude, supply, REFERENCE_SUPPLY)) for supply in supplies]
     (folder / "model.json").write_text(json.dumps(
         {"corner": corner, "vdd": vdd, "parameters": fit.parameters(),
          "core_runs": [{"vdd": supply, "pout_dbm": stage.pout_dbm, "drain_w": stage.drain_w,
@@ -714,7 +577,7 @@ def main(argv=None):
         raise SystemExit("usage: python3 -m burstamp.model (as a signoff command bench)")
     try:
         bench()
-    except (ModelError, MeasureError, OSError) as error:
+    except (ModelError, JobError, MeasureError, OSError) as error:
         print(f"model bench error: {error}", file=sys.stderr)
         raise SystemExit(1)
 

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -375,20 +376,82 @@ def test_clock_mean_needs_whole_cycles_and_a_long_enough_record():
         measure.clock_mean(time, value, time[-1], 2)
 
 
-def powerdown_run(tmp_path, monkeypatch, running_levels, held_levels, running_ramp=0.0, enable=0.0):
+# VDD into each block (A), the supply's pass-through to the VDDD blocks included
+SPLIT = {"lo_buffer": -0.05e-6, "gate_driver": 0.01e-6, "pa_core": 0.3e-6, "pa_supply": 0.2e-6,
+         "bias_gen": 0.04e-6, "sequencer": 1.2e-6}
+VDDPA_CURRENT = 0.3e-6
+
+
+def probe_columns(time, split=SPLIT):
+    """Charge nodes as the bench integrates them, each current with carrier and clock ripple."""
+    vddd_core = 0.25e-6
+    pins = {"lo_buffer": split["lo_buffer"], "gate_driver": split["gate_driver"],
+            "pa_core": split["pa_core"] - vddd_core, "pa_core_vddd": vddd_core,
+            "pa_supply": split["pa_supply"] + split["gate_driver"] + vddd_core,
+            "bias_gen": split["bias_gen"], "sequencer": split["sequencer"]}
+    currents = {name: mean + tone(time, 20e-6) + 1e-6 * np.sin(2 * math.pi * time / CLOCK)
+                for name, mean in pins.items()}
+    currents["vdd"] = -sum(value for name, value in currents.items() if name not in ("gate_driver", "pa_core_vddd"))
+    currents["vddpa"] = -VDDPA_CURRENT + tone(time, 20e-6)
+    return {f"v(charge_{name})": measure.running_integral(time, value) / measure.CHARGE_FARADS
+            for name, value in currents.items()}
+
+
+def probe_record(columns, time):
+    names = ["time", *columns]
+    return measure.Record(names, np.column_stack([time, *columns.values()]))
+
+
+def test_charge_mean_of_a_known_current():
+    time = uneven_time(3 * CLOCK, step=8e-12)
+    current = 0.8e-6 + tone(time, 50e-6) + 5e-6 * np.sin(2 * math.pi * time / CLOCK)
+    charge = measure.running_integral(time, current) / measure.CHARGE_FARADS
+    assert measure.charge_mean(time, charge, time[-1], 2) == pytest.approx(0.8e-6, abs=1e-10)
+    assert measure.charge_mean(time, -charge, time[-1], 2) == pytest.approx(-0.8e-6, abs=1e-10)
+    with pytest.raises(MeasureError, match="too short"):
+        measure.charge_mean(time, charge, time[-1], 3)
+
+
+def test_supply_split_gives_each_block_and_supply():
+    time = uneven_time(9 * CLOCK, step=8e-12)
+    split = measure.supply_split(probe_record(probe_columns(time), time), time[-1])
+    assert split.blocks == pytest.approx(SPLIT, abs=1e-9)
+    assert split.supplies["vdd"] == pytest.approx(sum(SPLIT.values()), abs=1e-9)
+    assert split.supplies["vddpa"] == pytest.approx(VDDPA_CURRENT, abs=1e-9)
+    assert split.total == pytest.approx(sum(SPLIT.values()) + VDDPA_CURRENT, abs=1e-9)
+
+
+@pytest.mark.parametrize("vector, scale", [("v(charge_sequencer)", 0.0), ("v(charge_pa_core)", 2.0),
+                                           ("v(charge_pa_supply)", -1.0), ("v(charge_lo_buffer)", -1.0)])
+def test_supply_split_with_a_probe_lost_doubled_or_reversed_fails(vector, scale):
+    time = uneven_time(9 * CLOCK, step=8e-12)
+    columns = probe_columns(time)
+    columns[vector] = scale * columns[vector]
+    with pytest.raises(MeasureError, match="probe is missing or wrong"):
+        measure.supply_split(probe_record(columns, time), time[-1])
+
+
+def test_supply_split_without_a_probe_vector_fails():
+    time = uneven_time(9 * CLOCK, step=8e-12)
+    columns = probe_columns(time)
+    del columns["v(charge_bias_gen)"]
+    with pytest.raises(MeasureError, match="not in the record"):
+        measure.supply_split(probe_record(columns, time), time[-1])
+
+
+def powerdown_run(tmp_path, monkeypatch, running_levels, held_levels, running_ramp=0.0, enable=0.0, cycles=8.2):
     vdd = 1.98
     time = uneven_time(25e-9, step=4e-12)
     ramp = running_ramp * time / time[-1]
     columns = [time, running_levels[0] + ramp + tone(time, 0.3), running_levels[1] + ramp - tone(time, 0.3)]
     write_raw(tmp_path / "running.raw", ["time", "v(xdut.xbuffer.in_p)", "v(xdut.xbuffer.in_n)"],
               np.column_stack(columns))
-    time = uneven_time(2.2 * CLOCK, step=4e-12)
-    names = ["time", "i(vvdd)", "i(vvddpa)", "v(bias_en)", "v(drv_en)", "v(sw_en)",
-             "v(xdut.xbuffer.in_p)", "v(xdut.xbuffer.in_n)"]
-    columns = [time, idle_current(time, -1.5e-6), np.full_like(time, -0.3e-6), np.zeros_like(time),
-               np.where(time > time[-1] - 1e-9, enable, 0.0), np.zeros_like(time),
-               held_levels[0] + tone(time, 0.3), held_levels[1] - tone(time, 0.3)]
-    write_raw(tmp_path / "powerdown.raw", names, np.column_stack(columns))
+    time = uneven_time(cycles * CLOCK, step=8e-12)
+    columns = probe_columns(time) | {
+        "v(bias_en)": np.zeros_like(time), "v(drv_en)": np.where(time > time[-1] - 1e-9, enable, 0.0),
+        "v(sw_en)": np.zeros_like(time), "v(xdut.xbuffer.in_p)": held_levels[0] + tone(time, 0.3),
+        "v(xdut.xbuffer.in_n)": held_levels[1] - tone(time, 0.3)}
+    write_raw(tmp_path / "powerdown.raw", ["time", *columns], np.column_stack([time, *columns.values()]))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
     measure.powerdown()
@@ -398,9 +461,19 @@ def powerdown_run(tmp_path, monkeypatch, running_levels, held_levels, running_ra
 def test_powerdown_figures_either_way_round(tmp_path, monkeypatch, capsys, running, held):
     powerdown_run(tmp_path, monkeypatch, running, held)
     found = figures_printed(capsys.readouterr().out)
-    assert found["idd_ua"] == pytest.approx(1.8, abs=0.005)
+    assert found["idd_ua"] == pytest.approx(2.0, abs=0.001)
+    assert found["idd_vdd_ua"] == pytest.approx(1.7, abs=0.001)
+    assert found["idd_vddpa_ua"] == pytest.approx(0.3, abs=0.001)
+    assert found["idd_sequencer_ua"] == pytest.approx(1.2, abs=0.001)
+    assert found["idd_lo_buffer_ua"] == pytest.approx(-0.05, abs=0.001)
+    assert found["idd_pa_supply_ua"] == pytest.approx(0.2, abs=0.001)
     assert found["lo_hold_error_mv"] == pytest.approx(40, abs=0.1)
     assert found["lo_hold_offset_mv"] == pytest.approx(-40, abs=0.1)
+
+
+def test_powerdown_shorter_than_eight_clock_cycles_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="too short"):
+        powerdown_run(tmp_path, monkeypatch, (0.93, 0.93), (0.93, 0.93), cycles=7.9)
 
 
 def test_powerdown_with_an_enable_raised_fails(tmp_path, monkeypatch):
@@ -418,3 +491,28 @@ def test_powerdown_without_its_record_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "1.98")
     with pytest.raises(MeasureError, match="no such record"):
         measure.powerdown()
+
+
+def subckt_text(path, name):
+    lines = []
+    for raw in path.read_text().splitlines():
+        line = raw.split(";")[0].strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    start = next(index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name])
+    end = next(index for index in range(start, len(lines)) if lines[index].lower().startswith(".ends"))
+    return lines[start].split()[2:], [line.split() for line in lines[start + 1:end]]
+
+
+def test_powerdown_bench_holds_the_macro_apart_from_its_ammeters():
+    root = Path(__file__).parent.parent
+    header, body = subckt_text(root / "cells" / "burstamp_analog.spice", "burstamp_analog")
+    probed_header, probed_body = subckt_text(root / "benches" / "powerdown.sp", "burstamp_probed")
+    ammeters = [words for words in probed_body if words[0].lower().startswith("v")]
+    assert len(ammeters) == 6 and all(words[3] == "0" for words in ammeters)
+    renamed = {words[2]: words[1] for words in ammeters}
+    rest = [[renamed.get(word, word) for word in words] for words in probed_body if words not in ammeters]
+    assert probed_header == header
+    assert sorted(rest) == sorted(body)
