@@ -379,3 +379,33 @@ class PolyResistor:
                      li[1] - 0.1)
             self.terminals.append((u_centre - half + 0.05, pad[0], u_centre + half - 0.05, pad[1]))
         return self
+
+
+class Transpose:
+    """Draws in (u, y) with u along the canvas y and y along the canvas x, to lay a resistor across."""
+
+    def __init__(self, canvas):
+        self.canvas = canvas
+
+    def box(self, layer, u0, y0, u1, y1):
+        self.canvas.box(layer, y0, u0, y1, u1)
+
+    def cuts(self, layer, size, pitch, u0, y0, u1, y1):
+        self.canvas.cuts(layer, size, pitch, min(y0, y1), min(u0, u1), max(y0, y1), max(u0, u1))
+
+    def label(self, net, layer, u, y, pin=False):
+        self.canvas.label(net, layer, y, u, pin)
+
+
+def landing(pen, u_centre, y0, y1, width=0.6):
+    """Metal 1 to metal 2 via landing over a narrow terminal, such as a poly resistor head."""
+    pen.box("met1", u_centre - width / 2, y0, u_centre + width / 2, y1)
+    pen.box("met2", u_centre - width / 2, y0, u_centre + width / 2, y1)
+    pen.cuts("via1", VIA1, VIA1_PITCH, u_centre - width / 2 + 0.075, y0 + 0.075, u_centre + width / 2 - 0.075,
+             y1 - 0.075)
+
+
+def mim_tile(pen, u0, y0, width, length, pitch=1.6):
+    """Top plate of a decoupling cap_mim_m3_1 with a sparse via3 field, which keeps large arrays quick to check."""
+    pen.box("capm", u0, y0, u0 + width, y0 + length)
+    pen.cuts("via3", VIA3, pitch, u0 + 0.2, y0 + 0.2, u0 + width - 0.2, y0 + length - 0.2)
