@@ -9,6 +9,9 @@ the CPU budget and the layout) was read once more for faults between its parts (
 finding below is either fixed in the design or held open, and each names the test or run that covers it.
 Moving the LO buffer's header from VDDD to VDD, made for a crossing of the corners, changed the
 architecture and was reviewed the same way by one reviewer with no part in it (CR1 to CR5).
+The signed-off macro was then reviewed as a product (BR1 to BR6) and the plan that followed was read once
+more for faults between its parts (R3-1 to R3-5). Where the test or run is marked planned, the part that
+fixes the finding is not built yet, and it stands in signoff/pending.
 Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.toml``.
 
 .. list-table::
@@ -230,3 +233,80 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
        It was 43.2 % at ff, 85 C, 1.62 V before the change.
      - None. Output power and efficiency hold there.
      - bin/crossed-corners, recorded in doc/crossed_corners.rst.
+   * - BR1
+     - high
+     - The stage does not switch at zero voltage. On the extracted core the drain is at 2.08 to 2.15 V
+       when the switch gate crosses VDDD/2, and the switch stage loses 13.1 mW at tt. Moves of one value
+       at a time (drain MIM, L_P, secondary capacitor, VCAS from a source) lowered efficiency or left it
+       within 0.2 points.
+     - Planned with the operating-point search: the load, the drain MIM and the drive moved together on
+       the extracted macro, the drain read at conduction onset and the loss split by mechanism.
+     - Planned: make load-pull, the chain's conduction-onset figure and the loss split.
+   * - BR2
+     - high
+     - The benches fed VDD and VDDPA from ideal sources and the macro had no VDD decoupling. Through
+       0.5 nH and 0.1 ohm the die's VDD rose 25 to 45 mV above the board supply at the burst edges at
+       1.98 V, and the largest nfet_01v8 pair sat 9 mV under its limit at ss_cold.
+     - benches/package.inc feeds VDD and VDDPA in chain, wake, powerdown and the model bench's chain and
+       wake records. pa_supply carries damped MIM decoupling on VDD.
+     - Row vdd_excursion (wake bench at 1.98 V, every corner); wake prints vddpa_excursion_mv; row
+       stress_nfet with the package and every block extracted.
+   * - BR3
+     - medium
+     - No stress case for a mismatched load. At 3:1 the drain load reaches about twice its nominal
+       magnitude at the worst phase, and the cascode's gate-drain voltage is not probed.
+     - Planned: a vswr bench at 1.98 V over eight phases with SW_EN falling inside the record.
+     - Planned: vswr rows at ss_cold and ff_hot, open and short as stretch rows.
+   * - BR4
+     - medium
+     - The power-down current read 1.99 to 2.10 uA from ss_cold to ff_hot, lowest at ff_hot, as one
+       number over one clock cycle that moved 1.51 to 1.80 uA with the time step.
+     - The powerdown bench prints the current by supply and by block over eight clock cycles, at a step
+       whose halving moves it by less than 2 %, and the README says what draws it.
+     - powerdown bench printout; row powerdown_current at ff_hot.
+   * - BR5
+     - medium
+     - The X2 sweep ran on the schematic before the driver was resized and the core drawn, and DR7
+       claimed that no X2 reached 35 % at ss_hot where the sweep's record gives 36.1 % at X2 = 0.45.
+     - Planned: make x2-sweep rerun on the extracted macro, each point's load from a local search, and
+       DR7 corrected with it.
+     - Planned: make x2-sweep record, failures included.
+   * - BR6
+     - low
+     - The wake bench raised EN 2 ns after a clock edge, so settle_ns read up to 2 ns short of the worst
+       case. The LO's 6.4 mW into the termination was stated nowhere.
+     - Planned: EN raised just after a clock edge; the LO input power in the datasheet, PAE and gain.
+     - Planned: row wakeup at every corner; datasheet.
+   * - R3-1
+     - high
+     - A wake from STANDBY with 15 ns from SW_EN to 1 dB was assumed, where the wake records give 22.1 to
+       47.6 ns except at ff_hot.
+     - Planned: the RUN interval taken from measurement, and the STANDBY row printed as a stretch until
+       a circuit meets it.
+     - Planned: standby wake bench, row wakeup_standby at every corner.
+   * - R3-2
+     - high
+     - A 50 +/- 3 % duty row at the driver outputs fails at tt as built, because the gated last stage
+       stretches the driver's 42 to 44 % to about 48 % at the switch gates.
+     - signoff/gate_driver.toml holds the P to N skew under 5 ps and prints the driver's duty. The
+       50 +/- 3 % target stays on the chain's duty at the switch gates.
+     - Row driver_skew in signoff/gate_driver.toml; the chain's duty_pct.
+   * - R3-3
+     - high
+     - In a PA-DAC mode at low codes VDDD rises to within 20 mV of VDD and the first driver stage kicks
+       to about 2.07 V at 1.98 V. Off groups' middle nodes swing about 1 V under a shared VCAS.
+     - Planned with the PA-DAC mode: the run header split with the code, and the off groups' cascode
+       gates decided with their gate-drain stress.
+     - Planned: am_am stress row at 1.98 V.
+   * - R3-4
+     - medium
+     - The CPU budget did not hold the new benches (am_am, vswr) and unmerged slices.
+     - vswr at two corners, slices merged per group, and the CPU table restated before the PA-DAC mode.
+       Each drawn block's extraction is merged back by burstamp/fingers.py.
+     - CI wall time printed by .ci/run; chain and wake run times with every block extracted.
+   * - R3-5
+     - medium
+     - STANDBY skipped DLY_BIAS with no minimum time, so STBY and EN on consecutive edges raise SW_EN
+       31 ns after BIAS_EN.
+     - Planned: DLY_BIAS counted on entry to STANDBY and only a finished count skipped.
+     - Planned: seq_bench with EN one to three cycles after STBY and after reset.
