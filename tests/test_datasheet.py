@@ -174,3 +174,21 @@ def test_envelope_follows_a_step_either_way(first, second):
     assert len(ends) == 40
     assert envelope[:19] == pytest.approx(first, rel=0.01)
     assert envelope[21:] == pytest.approx(second, rel=0.01)
+
+
+def test_key_parameters_give_the_corner_range_of_each_main_row(tmp_path, monkeypatch):
+    monkeypatch.setattr(datasheet, "KEY_ROWS", ("pout", "stress_nfet"))
+    text = "\n".join(datasheet.key_parameters(open_case(run_folder(tmp_path))))
+    assert "| Output power at RFOUT | 10.74 | 13.88 | 14.68 | dBm | at least 10 |" in text
+    assert "| Largest nfet_01v8 terminal pair (at 1.98 V) | 1.898 | 1.934 | 1.966 | V |" in text
+
+
+def test_key_parameters_replace_only_the_marked_lines():
+    text = f"intro\n{datasheet.KEY_START}\nold table\n{datasheet.KEY_END}\nrest\n"
+    new = datasheet.replace_between(text, datasheet.KEY_START, datasheet.KEY_END, ["| new |"])
+    assert new == f"intro\n{datasheet.KEY_START}\n| new |\n{datasheet.KEY_END}\nrest\n"
+
+
+def test_key_parameters_without_their_markers_fail():
+    with pytest.raises(DatasheetError, match="key parameters"):
+        datasheet.replace_between("a README with no markers\n", datasheet.KEY_START, datasheet.KEY_END, [])
