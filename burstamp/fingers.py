@@ -190,6 +190,40 @@ def resistor_line(line):
     return line
 
 
+def copies(lines):
+    """Joins the units of each MIM array into one line carried with m, as the schematic gives it.
+
+    Magic extracts every unit as its own device. The kit reads mult only in its mismatch term, so the line
+    gets both. A resistor with both ends on one net is a dummy and is dropped.
+    """
+    kept, arrays = [], {}
+    for line in lines:
+        words = line.split()
+        nodes = tuple(word for word in words[1:] if "=" not in word)
+        params = tuple(sorted(word.lower() for word in words[1:] if "=" in word))
+        if "__res_" in nodes[-1] and len(nodes) == 4 and nodes[0] == nodes[1]:
+            continue
+        if "__cap_mim_" not in nodes[-1]:
+            kept.append(line)
+            continue
+        if any(param.startswith(("m=", "mult=")) for param in params):
+            raise ValueError(f"{words[0]}: an extracted MIM already carries copies")
+        key = (nodes, params)
+        if key not in arrays:
+            arrays[key] = [words[0], 0]
+            kept.append(key)
+        arrays[key][1] += 1
+    merged = []
+    for item in kept:
+        if isinstance(item, str):
+            merged.append(item)
+            continue
+        name, count = arrays[item]
+        text = f"{name} {' '.join(item[0])} {' '.join(item[1])}"
+        merged.append(text + (f" mult={count} m={count}" if count > 1 else ""))
+    return merged
+
+
 def write(netlist, devices, schematic, source):
     ports, instances = schematic
     if sorted(ports) != sorted(netlist.ports):
@@ -209,7 +243,7 @@ def write(netlist, devices, schematic, source):
             values["pd"], values["ps"] = values["ps"], values["pd"]
         text = " ".join(f"{key}={values[key]:.6g}" for key in ("w", "l", "ad", "as", "pd", "ps"))
         lines.append(f"{name or f'X{index}'} {' '.join(nodes)} {device.model} {text} nf={device.fingers}")
-    for index, line in enumerate(netlist.others, len(devices)):
+    for index, line in enumerate(copies(netlist.others), len(devices)):
         line = resistor_line(line)
         words = line.split()
         nodes = [word for word in words[1:] if "=" not in word]

@@ -107,3 +107,22 @@ def test_fixed_width_resistor_takes_the_schematic_model_and_node_order(tmp_path)
     output = tmp_path / "cell.spice"
     fingers.main([str(extracted), str(schematic), str(output)])
     assert "xr Y mid VSS sky130_fd_pr__res_high_po w=1.41 l=7.2" in output.read_text()
+
+
+def test_mim_units_become_one_line_carried_with_m(tmp_path):
+    units = "\n".join(f"X{20 + index} VDD VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30" for index in range(3))
+    extracted = tmp_path / "extracted.spice"
+    extracted.write_text(EXTRACTED.read_text().replace(".ends", units + "\n.ends"))
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(SCHEMATIC.read_text().replace(
+        ".ends", "xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=3 m=3\n.ends"))
+    output = tmp_path / "cell.spice"
+    fingers.main([str(extracted), str(schematic), str(output)])
+    text = output.read_text()
+    assert "xdecap VDD VSS sky130_fd_pr__cap_mim_m3_1 l=30 w=30 mult=3 m=3" in text
+    assert "xc Y VSS sky130_fd_pr__cap_mim_m3_1 l=5 w=5\n" in text
+
+
+def test_resistor_dummy_on_one_net_is_dropped():
+    lines = ["X8 VSS VSS VSS sky130_fd_pr__res_high_po_1p41 l=4", "X9 mid Y VSS sky130_fd_pr__res_high_po_1p41 l=4"]
+    assert fingers.copies(lines) == lines[1:]
