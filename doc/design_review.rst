@@ -11,7 +11,7 @@ Moving the LO buffer's header from VDDD to VDD, made for a crossing of the corne
 architecture and was reviewed the same way by one reviewer with no part in it (CR1 to CR5).
 The signed-off macro was then reviewed as a product (BR1 to BR6) and the plan that followed was read once
 more for faults between its parts (R3-1 to R3-5). Where the test or run is marked planned, the part that
-fixes the finding is not built yet, and it stands in signoff/pending.
+fixes the finding is not built yet.
 Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.toml``.
 
 .. list-table::

@@ -30,6 +30,18 @@ Self-start from leakage at 85 C
    leakage near 1.1 V, which would hide a missing start-up branch. A weak device holds the nfet mirror
    gate low until the kick fires.
 
+Resistor segments a head too long
+   Each extra segment of a res_high_po adds a contact head, about 221 ohm at w = 1.41 um. Five 3.4 um
+   segments of the beta multiplier's resistor would have read 16 % high and set the bias current about
+   27 % low (bias_gen scratch bench). The segments are shortened for their heads, which keeps the total
+   within 0.4 % at tt, ss_cold and ff_hot.
+
+Start-up slowed by the drawn wiring
+   About 85 to 160 fF of wiring on each of pgate, ngate, degen and pbias took the settling after the fast
+   ramp from 69 to 124 ns at ss_cold and from 35 to 63 ns at tt (startup bench, bias_gen extracted).
+   Wider trunk spacing made it worse (131 ns). It stays inside the 1000 ns row, and VCAS settles before
+   SW_EN in the wake bench, so the layout was kept.
+
 LO buffer
 ---------
 
@@ -141,6 +153,12 @@ Held level past 50 mV at crossings (open)
 Gate driver and output core
 ---------------------------
 
+First driver stage too slow for its own wiring
+   The drawn driver adds about 11 fF to stage1 and 17 fF to stage2. At ss_cold the 4/2 um first stage
+   reached only 1.23 V of 1.57 V, and the output swung 0.47 V (driver bench, gate_driver extracted). At 6/3
+   um the extracted driver's duty matches the schematic's within 1.5 points at every corner. 8/4 um pushed
+   the chain's gate duty to 54.8 % at tt, and 6/4 um lost the chain at ss_cold.
+
 Drain never near zero at turn-on after the load retune
    Tuning L_P, the secondary capacitor and L_CT to the Class-E/F2 load of X2 = 0.6 alone (8.9 nH, 1.14 pF,
    0.75 nH) reproduced the review's 13.52 dBm and 40.1 % at tt and 10.52 dBm and 32.1 % at ss_hot in chain
@@ -247,6 +265,27 @@ Two-stage driver with a taper of 4.3
    and drain efficiency 29 %. Three stages with a taper near 2.4 and pfets 2.5 times the nfets replaced
    it.
 
+Supply and decoupling
+---------------------
+
+Undamped VDD decoupling rang
+   40 pF of MIM straight on VDD kept the die's VDD within 9 mV of the board supply at 1.98 V, but it rang
+   with the package's 0.5 nH for about eight cycles at 1.1 GHz after each burst edge, because nothing
+   loads VDD in power-down (scratch chain deck with the enables dropped and raised, tt). 60 pF all behind
+   3 ohm raised the carrier ripple instead. 20 pF direct and 40 pF behind about 3 ohm settle after one
+   overshoot, 7.6 to 9.3 mV above the board supply in the wake bench at 1.98 V.
+
+Run-header turn-on slowed by its gate wiring
+   The drawn pa_supply put about 240 fF of wiring on run_off, which slowed the deliberately weak turn-on
+   of the run header and lengthened the wake at ss_hot from 124.2 to 133.2 ns (wake bench, pa_supply
+   extracted, parasitics removed one net at a time). The pull-down devices went from 2 to 2.4 um, which
+   restores 124.2 ns with the stress at 1.98 V unchanged at tt, ss_cold and ff_hot.
+
+VDDPA rings more once VDD is held
+   With the VDD decoupling the burst starts more abruptly, and VDDPA's rise above the board supply at tt
+   and 1.98 V went from 94.8 to 135.7 mV (wake bench). The cascode stress and the settling are unchanged.
+   VDDPA's decoupling sets X2 and was not changed. Its rise is printed by the wake bench.
+
 Layout
 ------
 
@@ -273,6 +312,33 @@ Met4 VSS strap shorting the outer bars
 
 Met3 landing pads under the minimum area
    0.6 by 0.34 um met3 pads failed the met3 area rule. They are 0.75 um.
+
+Resistor length under Magic's minimum
+   Magic books 0.08 um at each end of a res_high_po body to its heads, so a body shorter than 0.51 um
+   fails its width rule. The 100 ohm termination (w = 5.73 um, l = 0.5 um) is now two halves in parallel,
+   w = 5.73 um and l = 2.31 um, laid across the centre line so that both pins see the same heads.
+
+Resistor heads too narrow for via1
+   A w = 0.35 um head has a 0.25 um metal 1 pad, too narrow for a via1 and its enclosure. A 0.6 um landing
+   is drawn over it.
+
+Hold resistor's last head floating
+   The landing of the last hold segment was placed at the feedback resistor's head height and missed its
+   own head, which extraction showed as an open. It now uses the segment's own head.
+
+via4 over a MIM's via3 field
+   Magic refused a via4 stacked over the via3 field of a MIM ("MiM cap contact width < 0.32um"), because
+   the via4 splits its contact areas. The metal 5 spines of pa_supply land their via4 on a strip of top
+   plate beyond the capacitor units.
+
+Dense MIM vias slowed the checks
+   The kit module's MIM puts via3 at 0.4 um pitch, about 400,000 cuts in pa_supply and 110 s of DRC. The
+   decoupling tiles use 1.6 um pitch, with the same extraction and 26 to 38 s of DRC.
+
+bias_gen units left open
+   The links to the trunks were keyed by height, so a right-column link on metal 4 replaced the via2 of a
+   left-column link at the same height on the same trunk, and LVS found units open. Each link now carries
+   its side.
 
 Junction booked twice on a shorted dummy
    On a dummy finger whose drain and source share a net, Magic books the whole net's junction on its
@@ -334,6 +400,14 @@ Idle current depends on the time step
    1.763 uA with 5 ps, 1.799 uA with 10 ps, 1.729 uA with 20 ps and 1.573 uA with 40 ps (gear), and 1.617
    and 1.513 uA with the trapezoidal method at 10 and 20 ps. The spread is charge error from the LO and
    clock edges. Gear with a 20 ps limit is kept, 1.1 % from the 2 ps reading.
+
+Power-down current read from sampled supply currents
+   The step dependence above was most of the reading. The mean of the sampled board current kept the
+   LO's tens of microamps of displacement current through the buffer's pins and the package as a DC error
+   of up to a microampere, which changed with the step. On the same cells it read 0.30 uA at ff_hot and
+   -0.59 uA at ss_cold, where the charge integrated in the simulation reads 0.84 and 0.39 uA (powerdown
+   bench). The bench now integrates each supply's and each block's charge in the simulation, the blocks
+   add up to the supply exactly, and halving the step moves the reading by under 0.5 %.
 
 Sweep points that miss a row recorded as failed
    signoff exits 1 when a row is missed, and make x2-sweep took that as a failed simulation. Points that
