@@ -1,34 +1,32 @@
-* junction estimate: 0.29 um (01v8) or 0.5 um (g5v0d10v5) of diffusion per strip, drains on the inner strips
+* junctions from 0.29 um (01v8) and 0.5 um (g5v0d10v5) strips, drains inner
 .subckt pa_core IN_P IN_N DRAIN_P DRAIN_N VCAS VDDD VDD VSS SW_EN
 
 * switch enable
 xsw_off_p sw_off SW_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 xsw_off_n sw_off SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-* en_d is shifted down from sw_off, not from SW_EN, because the nfet is then held on from the VDD side
-* while VDDD ramps and en_d cannot follow VDDD up before SW_EN
+* shifted from sw_off, so en_d stays low while VDDD ramps
 xen_p en_d sw_off VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2 as=4 pd=9 ps=18
-* weak, so the last stage keeps loading VDDD until the run header is off
+* weak, loads VDDD until the run header is off
 xen_n en_d sw_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 
 * P side
-* gating nand, pfet 1.25x each series nfet for equal edges
+* gating nand
 xgate_in_p_p last_in_p IN_P VDDD VDDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=10 ad=6.525 as=7.83 pd=47.9 ps=57.48
-* as wide as the input pfet, its drain load also damps the kick on last_in
+* damps the kick on last_in
 xgate_en_p_p last_in_p en_d VDDD VDDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=10 ad=6.525 as=7.83 pd=47.9 ps=57.48
 xgate_in_n_p last_in_p IN_P gate_stack_p VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
 xgate_en_n_p gate_stack_p en_d VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
-* last stage, about 0.6 pF of switch gate and wiring
-* pfet only 1.75x, so the gate falls fast and the switch is on for about half the period
+* last stage
+* pfet 1.75x for the duty
 xlast_p_p gate_p last_in_p VDDD VDDD sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 xlast_n_p gate_p last_in_p VSS VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
-* holds the gate while VDDD is off, released with SW_EN
+* clamp while VDDD is off
 xclamp_p gate_p sw_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=2 as=2 pd=9 ps=9
-* 300 um, 2.7 ohm, small beside the cascode
+* switch
 xswitch_p mid_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=60 ad=43.5 as=44.95 pd=317.4 ps=327.98
-* 1000 um, the same efficiency as 900 um at equal drain capacitance, with the middle-node charge
-* growing as fast as r_on falls
+* cascode
 xcascode_p DRAIN_P VCAS mid_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5 nf=100 ad=250 as=255 pd=1050 ps=1071
-* 120 fF, tops the drain up to the 610 fF that X2 = 0.5 wants at 17.4 mA a side
+* drain mim, 610 fF with the stack
 xcdrain_p DRAIN_P VSS sky130_fd_pr__cap_mim_m3_1 w=7.55 l=7.55
 
 * N side
