@@ -24,15 +24,19 @@ xhold_p_8 hold_p_8 hold_p_7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_p_9 hold_p_8 hold VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 * The header runs from VDD, because on VDDD the core's current steps moved the trip point against the
 * first driver stage and the switches missed cycles at ss, -40 C and low passives.
-xhead_p rail_p header_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=35 l=0.5 nf=7 ad=10 as=10 pd=44 ps=44
+* It is 50 um with 1.8 pF of decoupling, because at 35 um and 0.8 pF the drawn output slewed from a rail
+* 230 to 375 mV under VDD at ss and never reached the first driver stage's trip point for long enough.
+* At 70 um the rail came so close to VDD at 1.98 V that the inverter nfet's drain reached 1.963 V
+* (wake bench, ss_cold).
+xhead_p rail_p header_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=12.5 as=15 pd=55 ps=66
 * The inverter is three times wider than its load needs, because the loop gain is about gm times the
 * feedback resistor and the inverter sits in weak inversion at ss_cold. The pfet is 4x the nfet for duty.
 xp_p OUT_P in_p rail_p VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xn_p OUT_P in_p foot_p VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 * 4x the inverter nfet
 xfoot_p foot_p enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=25 as=27.5 pd=110 ps=121
-* 0.8 pF across the local rails
-xdecouple_p rail_p foot_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* 1.8 pF across the local rails
+xdecouple_p rail_p foot_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * n side
 xcouple_n in_n LO_N sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -46,17 +50,18 @@ xhold_n_6 hold_n_6 hold_n_5 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_n_7 hold_n_6 hold_n_7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_n_8 hold_n_8 hold_n_7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_n_9 hold_n_8 hold VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
-xhead_n rail_n header_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=35 l=0.5 nf=7 ad=10 as=10 pd=44 ps=44
+xhead_n rail_n header_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=12.5 as=15 pd=55 ps=66
 xp_n OUT_N in_n rail_n VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xn_n OUT_N in_n foot_n VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 xfoot_n foot_n enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=25 as=27.5 pd=110 ps=121
-xdecouple_n rail_n foot_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xdecouple_n rail_n foot_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bias hold replica
-* The buffer runs 0.2 to 0.35 V under VDD behind its own header and footer, so the replica pfet is long
-* and weak to trip as low. Stacks of minimum devices read about 100 mV higher at ss_cold than at tt.
+* The replica pfet is short, because the wide header leaves the buffer's rail only 0.18 to 0.26 V
+* under VDD and the running level follows it. Stacks of minimum devices read about 100 mV higher at
+* ss_cold than at tt.
 xrep_head rep_rail VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
-xrep_p hold hold rep_rail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=6 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrep_p hold hold rep_rail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * two 16 um nfets in series
 xrep_n hold hold rep_n_mid VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrep_n_lower rep_n_mid hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
