@@ -22,15 +22,10 @@ xhold_p_6 hold_p_6 hold_p_5 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_p_7 hold_p_6 hold_p_7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_p_8 hold_p_8 hold_p_7 VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
 xhold_p_9 hold_p_8 hold VSS sky130_fd_pr__res_high_po w=0.35 l=21.35
-* The header runs from VDD, because on VDDD the core's current steps moved the trip point against the
-* first driver stage and the switches missed cycles at ss, -40 C and low passives.
-* It is 50 um with 1.8 pF of decoupling, because at 35 um and 0.8 pF the drawn output slewed from a rail
-* 230 to 375 mV under VDD at ss and never reached the first driver stage's trip point for long enough.
-* At 70 um the rail came so close to VDD at 1.98 V that the inverter nfet's drain reached 1.963 V
-* (wake bench, ss_cold).
+* header from VDD, not VDDD
+* 50 um, sized between the slew at ss and the nfet stress at 1.98 V
 xhead_p rail_p header_b VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=12.5 as=15 pd=55 ps=66
-* The inverter is three times wider than its load needs, because the loop gain is about gm times the
-* feedback resistor and the inverter sits in weak inversion at ss_cold. The pfet is 4x the nfet for duty.
+* 3x wide for loop gain at ss_cold, pfet 4x
 xp_p OUT_P in_p rail_p VDD sky130_fd_pr__pfet_01v8 w=96 l=0.15 nf=24 ad=13.92 as=15.08 pd=102.96 ps=111.54
 xn_p OUT_P in_p foot_p VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=12 ad=3.48 as=4.06 pd=27.48 ps=32.06
 * 4x the inverter nfet
@@ -57,9 +52,7 @@ xfoot_n foot_n enable VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=20 ad=
 xdecouple_n rail_n foot_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * bias hold replica
-* The replica pfet is short, because the wide header leaves the buffer's rail only 0.18 to 0.26 V
-* under VDD and the running level follows it. Stacks of minimum devices read about 100 mV higher at
-* ss_cold than at tt.
+* short pfet, the rail sits 0.18 to 0.26 V under VDD
 xrep_head rep_rail VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xrep_p hold hold rep_rail VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.7 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * two 16 um nfets in series

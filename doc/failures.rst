@@ -150,6 +150,25 @@ Held level past 50 mV at crossings (open)
    the input takes to re-settle at wake-up, about 30 ns while VDDD charges (same runs). These crossings
    stand in signoff/pending.
 
+Held LO input off after drawing
+   The drawn buffer's output carries about 50 fF more than the schematic, most of it the pfet's own
+   strips to rail_p, and its header dropped about 88 mV more at tt, so the running input fell 24 to 70 mV
+   over the corners and the held level missed by 78 mV at ss_hot (powerdown bench, lo_buffer
+   extracted). The replica pfet went from 2.4 to 6 um, and after the header change below to 2.7 um, which
+   holds -22.4 to +20.6 mV over the four corners.
+
+Switch gates stopped at ss with the buffer drawn
+   At ss the buffer's pfet is weak (1.2 mA from 96 um at 1.15 V of gate drive at ss_cold), the 35 um
+   header left its rail 230 to 375 mV under VDD and 0.8 pF let the rail sag about 115 mV in each half
+   cycle. The drawn output then slewed as a triangle from 0 to 1.18 V, above the first driver stage's trip
+   point for only about 100 ps, and the chain's switch gates never rose at ss_cold or ss_hot (chain bench,
+   every block extracted). A 100 um header gave full edges but lifted the running level to 0.70 V, above
+   the first stage's trip point, so the gates stayed low. A 50 um header, 1.8 pF across the rails and a
+   12/6 um first stage give 12.16 dBm at ss_cold and 11.78 dBm at ss_hot. With a 6/2 um first stage the
+   gate duty read 66 % and with 6/3 um 0 % at ss_cold (scratch deck of the extracted buffer and driver
+   into the core's input load), so the first stage was made wide enough that one device size no longer
+   decides the duty.
+
 Gate driver and output core
 ---------------------------
 
@@ -158,6 +177,18 @@ First driver stage too slow for its own wiring
    reached only 1.23 V of 1.57 V, and the output swung 0.47 V (driver bench, gate_driver extracted). At 6/3
    um the extracted driver's duty matches the schematic's within 1.5 points at every corner. 8/4 um pushed
    the chain's gate duty to 54.8 % at tt, and 6/4 um lost the chain at ss_cold.
+
+nfet_01v8 stress over 1.94 V at 1.98 V (open)
+   The design target of 1.94 V for the largest nfet_01v8 pair is missed. During the burst VDDD sits at
+   1.865 V at ss_cold and 1.98 V, and every driver stage kicks 100 to 110 mV above it through its
+   gate-drain capacitance. Three attempts on the macro with every block extracted (wake bench at 1.98 V,
+   scratch copies of the deck, an unchanged copy reproducing `signoff sim`) gave at ss_cold and tt:
+   every driver pfet 20 % narrower, 1.9670 and 1.9469 V; a 10/4 um first stage with 16 and 30 um pfets
+   after it, 1.9681 and 1.9458 V; the 50 um buffer header with a 12/6 um first stage, 1.9675 and 1.9408 V.
+   The last is kept (1.9674 V at ss_cold, the worst device gate_driver's xn3_p), inside the
+   specification's 1.98 V. Each change only moved which stage was worst, and the buffer's own nfet reads
+   1.926 V with the 50 um header and 1.963 V with 70 um. Reaching 1.94 V needs VDDD about 30 mV lower at
+   ss_cold and 1.98 V, a change to the run header that trades against VDDD at 1.62 V.
 
 Drain never near zero at turn-on after the load retune
    Tuning L_P, the secondary capacitor and L_CT to the Class-E/F2 load of X2 = 0.6 alone (8.9 nH, 1.14 pF,
