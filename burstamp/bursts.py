@@ -193,7 +193,7 @@ def run(fit_folder, work, doc):
     stop = bursts[-1].fall + TAIL
     sweep_stop = SWEEP_START + len(SWEEP) * SWEEP_STEP
     vectors = ("v(rfout)", "v(en)", "i(vvddpa)")
-    jobs = [jobs.Job("bursts", lambda: jobs.model_lines(
+    runs = [jobs.Job("bursts", lambda: jobs.model_lines(
                 "burstamp amplitude model, bursts from a fixed-seed sequence", osdi, parameters,
                 [f"vvddpa VDDPA 0 {supply}"] + enable_source(bursts, supply), stop, "bursts.raw", vectors),
                 ("bursts.raw",), stop),
@@ -202,7 +202,7 @@ def run(fit_folder, work, doc):
                 supply_source(SWEEP) + [f"ven EN 0 pwl(0 0 17.625n 0 17.725n {supply})"], sweep_stop,
                 "supply.raw", vectors),
                 ("supply.raw",), sweep_stop)]
-    done = jobs.Runner(work).run(jobs)
+    done = jobs.Runner(work).run(runs)
 
     record = done["bursts"]["bursts.raw"]
     amplitude = float(jobs.polynomial([parameters[name] for name in ("amp0", "amp1", "amp2")], supply,

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import VIA1, VIA1_PITCH, Canvas, Device, Mirror, PolyResistor, read_schematic, via2_row, via3_row
+from kit import (VIA1, VIA1_PITCH, Canvas, Device, Mirror, PolyResistor, read_schematic, tied_bars, trunk_spans,
+                 via2_row, via3_row)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "bias_gen.spice"
@@ -95,19 +96,13 @@ class BiasGen:
         return Device(spec, spec["nets"])
 
     def trunks(self, u):
-        self.trunk_span = {}
-        for key, width in TRUNKS:
-            self.trunk_span[key] = (u, u + width)
-            u += width + TRUNK_GAP
-        return u - TRUNK_GAP
+        self.trunk_span, end = trunk_spans(TRUNKS, u, TRUNK_GAP)
+        return end
 
     def bars(self, item):
         if isinstance(item, ResistorArray):
             return item.bars
-        bars = item.terminal_bars()
-        y0, y1 = item.ring_via(item.ring[0], item.ring[2])
-        bars.append(("b", y0, y1, item.u(item.ring[0]), item.u(item.ring[2])))
-        return bars
+        return tied_bars(item)
 
     def column(self, names, side, y0):
         """Left of the trunks the bars run right on metal 2; right of them they cross on metal 4."""

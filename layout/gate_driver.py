@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from kit import Canvas, Device, Mirror, read_schematic, via2_row
+from kit import Canvas, Device, Mirror, read_schematic, tied_bars, via2_row
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "gate_driver.spice"
@@ -50,9 +50,7 @@ class Half:
         self.top = y - CELL_GAP + 1.5
 
     def connect(self, device):
-        bars = device.terminal_bars()
-        y0, y1 = device.ring_via(device.ring[0], device.ring[2])
-        bars.append(("b", y0, y1, device.u(device.ring[0]), device.u(device.ring[2])))
+        bars = tied_bars(device)
         for letter, y0, y1, start, _ in bars:
             net = device.nets[letter]
             self.pen.box("met2", self.trunk_span[net][0], y0, start, y1)

@@ -409,3 +409,20 @@ def mim_tile(pen, u0, y0, width, length, pitch=1.6):
     """Top plate of a decoupling cap_mim_m3_1 with a sparse via3 field, which keeps large arrays quick to check."""
     pen.box("capm", u0, y0, u0 + width, y0 + length)
     pen.cuts("via3", VIA3, pitch, u0 + 0.2, y0 + 0.2, u0 + width - 0.2, y0 + length - 0.2)
+
+
+def tied_bars(device):
+    """The device's terminal bars and a metal 2 tie on its ring's bottom side, as (terminal, y0, y1, u0, u1)."""
+    bars = device.terminal_bars()
+    y0, y1 = device.ring_via(device.ring[0], device.ring[2])
+    bars.append(("b", y0, y1, device.u(device.ring[0]), device.u(device.ring[2])))
+    return bars
+
+
+def trunk_spans(trunks, u, gap):
+    """(u0, u1) of each (name, width) trunk laid side by side from u, and where the last one ends."""
+    spans = {}
+    for key, width in trunks:
+        spans[key] = (u, u + width)
+        u += width + gap
+    return spans, u - gap

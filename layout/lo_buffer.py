@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kit import (VIA1, VIA1_PITCH, Canvas, Device, Mirror, PolyResistor, Transpose, landing, mim, read_schematic,
-                 via2_row, via3_row)
+                 tied_bars, via2_row, via3_row)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "lo_buffer.spice"
@@ -138,9 +138,7 @@ class Half:
         return max(top, cap[3] + MIM_MARGIN)
 
     def connect(self, device):
-        bars = device.terminal_bars()
-        y0, y1 = device.ring_via(device.ring[0], device.ring[2])
-        bars.append(("b", y0, y1, device.u(device.ring[0]), device.u(device.ring[2])))
+        bars = tied_bars(device)
         for letter, y0, y1, start, _ in bars:
             net = device.nets[letter]
             self.pen.box("met2", self.trunk_span[net][0], y0, start, y1)
@@ -197,9 +195,7 @@ def centre_column(canvas, devices, halves, y0):
             continue
         device = Device(spec, [net.lower() for net in spec["nets"]])
         device.draw(Mirror(canvas, 1), -device.span() / 2, y)
-        bars = device.terminal_bars()
-        ring = device.ring_via(device.ring[0], device.ring[2])
-        bars.append(("b", *ring, device.u(device.ring[0]), device.u(device.ring[2])))
+        bars = tied_bars(device)
         for letter, y_low, y_high, start, end in bars:
             net = device.nets[letter]
             for half in halves:

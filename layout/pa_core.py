@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kit import (RING, VIA1, VIA1_PITCH, VIA3, VIA4, Canvas, Device, Mirror, mim, read_schematic,
-                 via2_row, via3_row)
+                 tied_bars, via2_row, via3_row)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "pa_core.spice"
@@ -131,9 +131,7 @@ class Half:
 
     def connect(self, device, far=False):
         """Runs every bar inward to its trunk, on metal 4 over the inner device when far."""
-        bars = device.terminal_bars()
-        y0, y1 = device.ring_via(device.ring[0], device.ring[2])
-        bars.append(("b", y0, y1, device.u(device.ring[0]), device.u(device.ring[2])))
+        bars = tied_bars(device)
         for letter, y0, y1, start, end in bars:
             key = device.nets[letter]
             if key == "gate":

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 from kit import (VIA1, VIA1_PITCH, VIA3, VIA4, Canvas, Device, Mirror, PolyResistor, mim_tile, read_schematic,
-                 via2_row, via3_row)
+                 tied_bars, trunk_spans, via2_row, via3_row)
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "cells" / "pa_supply.spice"
@@ -111,10 +111,9 @@ class Supply:
 
     def connect(self, device, toward, letters="dgsb"):
         """Runs bars on metal 2 toward the trunks (toward -1: they lie on the left)."""
-        bars = [bar for bar in device.terminal_bars() if bar[0] in letters]
-        y0, y1 = device.ring_via(device.ring[0], device.ring[2])
-        bars.append(("b", y0, y1, device.u(device.ring[0]), device.u(device.ring[2])))
-        for letter, y0, y1, start, end in bars:
+        for letter, y0, y1, start, end in tied_bars(device):
+            if letter not in letters + "b":
+                continue
             key = device.nets[letter]
             if toward < 0:
                 self.pen.box("met2", self.trunk_span[key][0], y0, start, y1)
@@ -123,11 +122,8 @@ class Supply:
             self.links[key].append((y0, y1))
 
     def trunks(self, u):
-        self.trunk_span = {}
-        for key, width in TRUNKS:
-            self.trunk_span[key] = (u, u + width)
-            u += width + TRUNK_GAP
-        return u - TRUNK_GAP
+        self.trunk_span, end = trunk_spans(TRUNKS, u, TRUNK_GAP)
+        return end
 
     def headers(self, idle_u, run_u, y):
         idle = self.device("xheader", power=True, dummies=1).draw(self.pen, idle_u, y)
