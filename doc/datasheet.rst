@@ -9,11 +9,12 @@ output transformer. The transformer's centre tap feeds the drain supply VDDPA, a
 impedance at that tap sets the second-harmonic reactance to X2 = 0.5. An on-chip sequencer (wake_seq)
 brings up the bias, then the drivers, then the switches, with counted delays of the 64 MHz clock.
 
-Only the output core (pa_core: the last driver stage, the switch-gate clamps, the switches, the cascodes
-and the drain capacitors) has a layout. The LO buffer, driver chain, supply headers and bias generator are
-schematics with estimated wire loads, and the transformer is a lumped model with Q = 10 and k = 0.7 on
-every coil. Every figure below states whether it comes from the extracted pa_core, from the schematic or
-from the model. Every generated table and curve comes from the revision that holds this file.
+Every analog block of the macro has a layout (lo_buffer, gate_driver, pa_core, pa_supply and bias_gen),
+and the sign-off figures simulate each from its own extraction. The transformer is a lumped model with
+Q = 10 and k = 0.7 on every coil, outside the drawn blocks, and the top level that joins the blocks is not
+drawn, so its wires carry estimated loads. Every figure below states whether it comes from the extracted
+blocks, from the schematic or from the model. Every generated table and curve comes from the revision that
+holds this file.
 
 Block diagram
 -------------
@@ -78,6 +79,17 @@ Pins
 
 The analog top level, burstamp_analog, also brings out BIAS_EN, DRV_EN and SW_EN, so that a testbench
 without the sequencer can drive them.
+
+Package and board
+-----------------
+
+The figures assume a package that feeds VDD and VDDPA each through 0.5 nH and 0.1 ohm (two bond wires of
+about 1 mm in parallel) from an ideal board supply, with 1 pF of pad capacitance at the die, and VSS on an
+exposed pad that is the reference. RFOUT drives 50 ohms at the macro's edge. The RFOUT pad, its bond wire
+and the match to the antenna belong to the integrator and are not in any figure. pa_supply holds 60 pF of
+MIM decoupling on VDD, 20 pF of it direct and 40 pF behind about 3 ohm, which damps the package against
+the die at each burst edge. VDDPA's 22 pF sits in the transformer block and is not damped, because a
+series resistance there would move X2.
 
 Operating conditions
 --------------------
@@ -157,10 +169,10 @@ corners, each with its own supply:
 Electrical characteristics
 --------------------------
 
-Min and max are taken over the four corners, and typ is the tt value. In the sign-off run, pa_core is
-simulated from its extraction (Magic's capacitance extraction with the fingers merged back) and every
-other block from its schematic. The schematic column repeats the same benches with pa_core as drawn in
-its schematic, and it reads "same" where it agrees with the extracted figure to the digits shown. The
+Min and max are taken over the four corners, and typ is the tt value. In the sign-off run every drawn
+block is simulated from its extraction (Magic's capacitance extraction with the fingers merged back). The
+schematic column repeats the same benches with every block as drawn in its schematic, and it reads "same"
+where it agrees with the extracted figure to the digits shown. The
 chain bench runs the whole macro with static enables for 60 ns and measures the last 20 carrier cycles.
 Drain efficiency is the carrier power at RFOUT over the VDDPA power, so the transformer's coil loss is
 included.
@@ -172,7 +184,7 @@ included.
 .. figure:: datasheet_supply.png
 
    Output power and drain efficiency against supply at tt, with VDD and VDDPA moved together. The points
-   come from the chain bench on the extracted pa_core (``make datasheet-runs``, run folder
+   come from the chain bench with every block extracted (``make datasheet-runs``, run folder
    build/datasheet/chain_supply). The line is the Verilog-A model's output power and drain efficiency
    against supply, fitted at tt (``make model-bursts``, doc/model_supply.csv). It reads 0.35 dB above
    the transistors at 1.62 V and 0.11 dB below them at 1.98 V, because its pa_core runs take the gate
@@ -211,8 +223,8 @@ The wake bench runs the macro with wake_seq compiled by Verilator and co-simulat
 CLK edge, stays high for 200 ns and falls, and the record runs 60 ns past the fall. The settling time runs
 from the EN crossing at VDD/2 to the end of the last carrier cycle whose amplitude lies outside 1 dB of
 the final value, which is taken over the 20 cycles before EN falls. The powerdown bench runs the macro with
-wake_seq as kit cells from the power-down operating point, with CLK and LO running, and averages the
-supply current over the last whole clock cycle. The bias settling figures come from the startup bench,
+wake_seq as kit cells from the power-down operating point, with CLK and LO running, and takes the charge
+of each supply and of each block over the last eight clock cycles, integrated in the simulation itself. The bias settling figures come from the startup bench,
 which ramps the supply of bias_gen in 20 ns and in 1 ms.
 
 .. include:: datasheet_tables.rst
@@ -221,7 +233,7 @@ which ramps the supply of bias_gen in 20 ns and in 1 ms.
 
 .. figure:: datasheet_wake.png
 
-   Wake-up at tt on the extracted pa_core: the enables and the carrier amplitude at RFOUT over each
+   Wake-up at tt with every block extracted: the enables and the carrier amplitude at RFOUT over each
    carrier cycle, with the band within 1 dB of the final value and the settling time marked
    (``make datasheet-runs``, run folder build/datasheet/wake_tt).
 
@@ -233,7 +245,7 @@ Its inputs are EN and VDDPA, and it gives the carrier's peak voltage at RFOUT as
 sequencer's counted delays and the wake-up settling, and the DC current from VDDPA. Its parameters come
 from block runs at the corner: a short wake record, bias_gen, and pa_core alone at four supplies that
 leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.081 dB
-at every corner (row model_agreement, sign-off run, extracted pa_core). ``make model-bursts`` runs 120
+at every corner (row model_agreement, sign-off run, every block extracted). ``make model-bursts`` runs 120
 bursts of 11 to 256 clock cycles on the model fitted at tt: every burst settles within 1 dB, in 86.1 to
 98.7 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
 the line in the supply figure above.
@@ -253,7 +265,7 @@ outside it.
 Mismatch
 --------
 
-The chain bench is run with fixed-seed mismatch samples at tt on the extracted pa_core. The second
+The chain bench is run with fixed-seed mismatch samples at tt with every block extracted. The second
 harmonic is a cancellation residue between the two halves, so its nominal figure in the electrical
 characteristics says little, and its spread here is what mismatch sets.
 
@@ -300,38 +312,79 @@ were resized, and it was not repeated after those changes.
 Layout
 ------
 
+Every analog block is drawn by its own klayout.db script and checked with the kit's KLayout deck, Magic's
+full DRC rules and netgen LVS in its own configuration. Every port is labelled on metal in the top cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Width (um)
+     - Height (um)
+   * - pa_core
+     - 272.6
+     - 81.2
+   * - lo_buffer
+     - 164.6
+     - 166.4
+   * - gate_driver
+     - 31.8
+     - 59.1
+   * - bias_gen
+     - 132.2
+     - 217.1
+   * - pa_supply
+     - 374.0
+     - 318.0
+
 .. figure:: pa_core_layout.png
 
-   pa_core as drawn by layout/pa_core.py (``make layout``).
+   pa_core (layout/pa_core.py). The two halves mirror about the vertical centre line, the drains leave on
+   24 um met5 straps at the top edge towards the transformer, and the sources join a VSS strap along the
+   bottom.
 
-pa_core measures 272.6 by 81.2 um. The two halves mirror about the vertical centre line, the drains leave
-on 24 um met5 straps at the top edge towards the transformer, and the sources join a VSS strap along the
-bottom. Every port is labelled on metal in the top cell. The extraction is capacitance only, so the strap
-and gate resistances are hand estimates: 0.15 ohm on each drain strap, 0.11 ohm on each source strap and
-about 3 ohm on each switch gate path.
+.. figure:: lo_buffer_layout.png
+
+   lo_buffer (layout/lo_buffer.py), its P and N sides mirrored about the centre line with the bias-hold
+   replica on it.
+
+.. figure:: gate_driver_layout.png
+
+   gate_driver (layout/gate_driver.py), the two chains mirrored with equal output wires.
+
+.. figure:: bias_gen_layout.png
+
+   bias_gen (layout/bias_gen.py), the beta multiplier's mirrors in common centroid and its resistors in
+   equal segments, each array with dummies.
+
+.. figure:: pa_supply_layout.png
+
+   pa_supply (layout/pa_supply.py), the headers along the VDDD edge and the MIM decoupling tiled below.
+
+The extraction is capacitance only, so pa_core's strap and gate resistances are hand estimates: 0.15 ohm
+on each drain strap, 0.11 ohm on each source strap and about 3 ohm on each switch gate path.
 
 Limitations
 -----------
 
-- The transformer, the LO buffer, the driver chain, the supply headers and the bias generator have no
-  layout. Their figures carry estimated wire loads and no extracted parasitics.
-- The switch stage does not switch at zero voltage. The drain sits near 2 V when the switch turns on, and
-  the stage loses about 13 mW at tt.
+- The transformer is a lumped model and is not drawn, and the top level that joins the blocks carries
+  estimated wire loads.
+- The switch stage does not switch at zero voltage. The drain sits near 2.2 V when the switch turns on,
+  and the stage lost about 13 mW at tt when last measured.
 - Only the second harmonic at RFOUT is measured. The higher harmonics and the spectrum of a burst's
   edges are not.
 - No noise figure is given, because ngspice has no periodic noise analysis.
-- Away from the four corners, at crossings of process, supply, temperature and passives, the held LO
-  input misses its 50 mV bound by up to 11 mV at three crossings (doc/crossed_corners.rst). It only
-  lengthens the buffer's re-settling at wake-up, which takes about 30 ns while VDDD charges (review runs
-  of the buffer alone, schematic).
+- Away from the four corners, at ss, -40 C, 1.62 V with low resistors and capacitors, the LO buffer's
+  output is too slow for the driver and the switches miss cycles (doc/failures.rst). At three other
+  crossings the held LO input has missed its 50 mV bound (doc/crossed_corners.rst).
 
 Generating the tables and curves
 --------------------------------
 
 The tables are written by burstamp/datasheet.py from the spec/values.csv files of a whole sign-off run of
 each configuration and of the schematic run, and from the figures that the benches print in the same run
-folders. The curves are drawn by burstamp/curves.py. After ``signoff run signoff/burstamp.toml`` and
-``signoff run signoff/pa_core.toml`` on the same revision, ``make datasheet`` runs the schematic and curve
-benches and writes both. The generator stops on a missing file, row, corner or figure, and on a sign-off
+folders. The curves are drawn by burstamp/curves.py. After ``signoff run`` on signoff/burstamp.toml and on
+the five block configurations on the same revision, ``make datasheet`` runs the schematic and curve
+benches and writes both, and also the key-parameter table of the README. The generator stops on a missing file, row, corner or figure, and on a sign-off
 run whose inputs have changed since it was made. A row that is missing from the run and stands in the
 pending list is shown as not in the run.

@@ -169,6 +169,21 @@ Switch gates stopped at ss with the buffer drawn
    into the core's input load), so the first stage was made wide enough that one device size no longer
    decides the duty.
 
+Switches missing cycles again at ss, -40 C, 1.62 V and low passives (open)
+   With the buffer and the driver drawn, the buffer input at this crossing swings 0.68 V peak to peak
+   against 0.79 V at ss_cold, because the low resistor corner lowers the termination and so the LO at the
+   pins, and the low capacitor corner lowers the coupling MIM. The buffer's output is then a triangle from
+   0.11 to 1.18 V, the first driver stage never reaches VDDD, and the switch gates rise in 9 of 20
+   cycles, so the chain gives no output power there (chain bench of signoff/crossed.toml, every block
+   extracted). Eleven changes were each run once at this crossing on scratch copies, with the number of
+   gate rises in 20 cycles: the buffer header at 60 and 70 um (6 and 12), 2.8 pF across the buffer rails
+   (9), the buffer inverter at 120/30 and 144/36 um (0 and 0), a 1.57 pF coupling MIM (11), the first
+   stage's pfet at 10, 14 and 16 um (0, 0 and 0), 14 um with an 80/20 um buffer inverter (11), and 14 um
+   with a 60 um header (13). Every move loses cycles in one direction or the other, because a driver that
+   stops switching draws less from VDDD, which then rises and moves each stage's trip point further. The
+   three rows of this crossing stand in signoff/pending. A fix needs more gain ahead of the first driver
+   stage, such as a second self-biased stage, rather than another size.
+
 Gate driver and output core
 ---------------------------
 
