@@ -224,7 +224,7 @@ def run(fit_folder, work, doc):
     print(f"{len(results)} bursts, {counted} output bursts counted, {len(misses)} not within "
           f"{TOLERANCE_DB:g} dB; settling {min(settles):.1f} to {max(settles):.1f} ns" if settles else
           f"{len(results)} bursts, none within {TOLERANCE_DB:g} dB")
-    print(f"cpu time (s): bursts {jobs[0].cpu_s:.1f}, supply {jobs[1].cpu_s:.1f}")
+    print(f"cpu time (s): bursts {runs[0].cpu_s:.1f}, supply {runs[1].cpu_s:.1f}")
     print(f"wrote {doc / 'model_bursts.csv'} and {doc / 'model_supply.csv'}")
 
 

@@ -244,10 +244,10 @@ model/burstamp.va (compiled by OpenVAF) models the macro's output for records to
 Its inputs are EN and VDDPA, and it gives the carrier's peak voltage at RFOUT as an envelope, with the
 sequencer's counted delays and the wake-up settling, and the DC current from VDDPA. Its parameters come
 from block runs at the corner: a short wake record, bias_gen, and pa_core alone at four supplies that
-leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.081 dB
+leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.067 dB
 at every corner (row model_agreement, sign-off run, every block extracted). ``make model-bursts`` runs 120
-bursts of 11 to 256 clock cycles on the model fitted at tt: every burst settles within 1 dB, in 86.1 to
-98.7 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
+bursts of 11 to 256 clock cycles on the model fitted at tt: every burst settles within 1 dB, in 85.7 to
+98.3 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
 the line in the supply figure above.
 
 Device stress

@@ -321,7 +321,7 @@ at tt, it reads 0.35 dB above the chain at 1.62 V and 0.11 dB below it at 1.98 V
 
 `make model-bursts` fits the model at tt through the same bench and then runs 120 bursts of 11 to 256
 clock cycles (fixed seed) and output power from 1.62 to 1.98 V on the model alone. Every burst settled
-within 1 dB, in 86.1 to 98.7 ns (doc/model_bursts.csv, doc/model_supply.csv). The model's shut-down lag
+within 1 dB, in 85.7 to 98.3 ns (doc/model_bursts.csv, doc/model_supply.csv). The model's shut-down lag
 is a default of 0.5 ns, not fitted, because the short record has no EN fall, and an EN raised again
 before shut-down ends resumes the old burst in the model where the sequencer first returns to IDLE; the
 burst record keeps every gap at five cycles or more.
