@@ -106,7 +106,7 @@ def plot_supply(points, model, model_name, run_name, out):
     figure, (power_axis, efficiency_axis) = plt.subplots(1, 2, figsize=(7.2, 3.2), dpi=100)
     for axis, index in ((power_axis, 1), (efficiency_axis, 2)):
         axis.plot(supply, [point[index] for point in points], "o", color="C0", zorder=3,
-                  label="transistors, extracted pa_core")
+                  label="transistors, blocks extracted")
     if model is not None:
         power_axis.plot(model["vdd"], model["pout_dbm"], "-", color="C1", label="Verilog-A model")
         if "drain_eff_pct" in model:
@@ -118,7 +118,7 @@ def plot_supply(points, model, model_name, run_name, out):
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=7, loc="lower right")
     sweep = ",".join(f"{vdd:g}" for vdd in supply)
-    source = f"Points: tt, 27 C, extracted pa_core, run {run_name} by\n{SUPPLY_COMMAND.replace('...', sweep)}.\n"
+    source = f"Points: tt, 27 C, every block extracted, run {run_name} by\n{SUPPLY_COMMAND.replace('...', sweep)}.\n"
     if model is not None:
         source += f"Line: Verilog-A model, {model_name}."
     else:
@@ -165,7 +165,7 @@ def plot_wake(record, run_name, out):
     rf_axis.set_ylabel("RFOUT amplitude (V)")
     rf_axis.grid(True, alpha=0.3)
     rf_axis.legend(fontsize=7, loc="upper right")
-    footer(figure, f"tt, {vdd:.2f} V, 27 C, extracted pa_core, run {run_name} by {WAKE_COMMAND}.")
+    footer(figure, f"tt, {vdd:.2f} V, 27 C, every block extracted, run {run_name} by {WAKE_COMMAND}.")
     figure.tight_layout(rect=(0.03, 0.04, 1, 1))
     figure.savefig(out)
     plt.close(figure)

@@ -99,18 +99,13 @@ CHECKS = (
     Line("Model output power against the transistors", "dB", ("model_agreement",), bench="model"),
 )
 
-# each drawn block's own configuration, with the rows that judge it alone
+# block configurations whose own row the macro's tables do not already give (lo_buffer and bias_gen
+# run the same lo_loop and startup benches as the macro's rows)
 BLOCKS = (
     ("pa_core", "signoff/pa_core.toml",
      (Line("Drain efficiency of pa_core alone", "%", ("core_drain_eff",), bench="core", digits=1),)),
-    ("lo_buffer", "signoff/lo_buffer.toml",
-     (Line("Self-bias loop phase margin of lo_buffer alone", "deg", ("lo_loop_margin",), bench="lo_loop",
-           digits=1),)),
     ("gate_driver", "signoff/gate_driver.toml",
      (Line("P to N skew of gate_driver alone", "ps", ("driver_skew",), bench="driver", digits=3),)),
-    ("bias_gen", "signoff/bias_gen.toml",
-     (Line("Bias settling of bias_gen alone after a 20 ns ramp", "ns", ("bias_startup",), bench="startup",
-           digits=1),)),
     ("pa_supply", "signoff/pa_supply.toml",
      (Line("VDDD of pa_supply alone under the run current", "V", ("supply_vddd",), bench="supply", digits=3),)),
 )
@@ -521,7 +516,7 @@ def main(argv=None):
                                  f"{SCHEMATIC_COMMAND}")
         text, left_out = render(macro, blocks, schematic, command)
         readme = Path(args.readme)
-        caption = [f"From {macro.source(MACRO[1])}, every drawn block extracted. Min and max over the four "
+        caption = [f"From {macro.source(MACRO[1]).replace('``', '`')}, every drawn block extracted. Min and max over the four "
                    "corners, typ at tt.", ""]
         front = replace_between(readme.read_text(), KEY_START, KEY_END, caption + key_parameters(macro))
     except (DatasheetError, OSError) as error:

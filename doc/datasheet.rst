@@ -186,9 +186,9 @@ included.
    Output power and drain efficiency against supply at tt, with VDD and VDDPA moved together. The points
    come from the chain bench with every block extracted (``make datasheet-runs``, run folder
    build/datasheet/chain_supply). The line is the Verilog-A model's output power and drain efficiency
-   against supply, fitted at tt (``make model-bursts``, doc/model_supply.csv). It reads 0.35 dB above
-   the transistors at 1.62 V and 0.11 dB below them at 1.98 V, because its pa_core runs take the gate
-   drive recorded at 1.8 V and only scale its levels.
+   against supply, fitted at tt (``make model-bursts``, doc/model_supply.csv). Its output power stays
+   within 0.02 dB of the transistors, and its efficiency reads up to 0.4 points high at the low supplies,
+   because its pa_core runs take the gate drive recorded at 1.8 V and only scale its levels.
 
 Wake-up and power-down
 ----------------------
