@@ -456,7 +456,8 @@ row of the specification is met at the locked corners with every block extracted
   13.1 mW, against 10 mW. The operating-point search that addresses both is not built yet.
 - CI runs longer than the 15 minutes planned on 8 cores, because the package and the drawn blocks
   roughly doubled the chain and wake runs and the powerdown bench now averages eight clock cycles.
-- VDDPA, whose decoupling is not damped, rises 70 to 106 mV above the board supply at 1.98 V.
+- VDDPA, whose decoupling is not damped, rises 70 to 106 mV above the board supply at 1.98 V (wake bench,
+  sign-off run).
 
 Each is recorded with its attempts in doc/failures.rst, and the reviews of the plan in
 doc/design_review.rst.
