@@ -487,3 +487,13 @@ Model lag on VDDD started at DRV_EN
    A first model multiplied in a VDDD lag started at DRV_EN, which misread the tail of the wake envelope
    and put the model 0.19 dB from the chain at ss_cold (model bench, extracted core). The lag was removed;
    the sag and run-header lags after SW_EN follow the tail, and the bench reads 0.081 dB there.
+
+CI over its 15 minutes (open)
+   With the package in every whole-macro bench, every block extracted and eight clock cycles in the
+   powerdown bench, a clean-clone `.ci/run` took 1300 s on 8 cores against the 15 minutes planned
+   (583 s in the CI of the previous landing). In the sign-off run the chain took 54 to 118 s a run, the
+   wake 253 to 290 s and the powerdown 279 to 537 s, against 24 to 44, 125 to 137 and 65 to 92 s before.
+   A wake run at tt and 1.98 V took 258 s with the package and 228 s without it, both with only pa_core
+   extracted (`signoff sim`, one run each on a shared machine). The rest of the growth, between the
+   extracted blocks' extra nodes and the powerdown bench's longer record, was not measured apart, and no
+   bench was changed for its run time.

@@ -439,7 +439,8 @@ while two other simulations ran. That run took 1644 s of wall time, 1498 s of it
 the three planted faults. The five block configurations took 13 to 82 s each on two cores. Against the
 run before the blocks were drawn and the package added (388 s for the same configuration), chain and wake
 run about twice as long and powerdown three to six times, so CI misses the plan's 15 minutes (see Open
-items). @@CI@@
+items). A whole `.ci/run` on a clean clone, with the build, the tests and the seven configurations,
+took 1300 s on 8 cores, the spec check of signoff/burstamp.toml 746 s of it and its planted faults 125 s.
 
 
 ## Open items
