@@ -1,13 +1,7 @@
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from kit import (VIA1, VIA1_PITCH, Canvas, Device, Mirror, PolyResistor, read_schematic, tied_bars, trunk_spans,
-                 via2_row, via3_row)
-
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "bias_gen.spice"
+from kit import (VIA1, VIA1_PITCH, Device, Mirror, open_block, PolyResistor, tied_bars, trunk_spans, via2_row,
+                 via3_row, write_block)
 
 # Columns from the bottom on each side of the trunks. The mirror units (two fingers each) and the pair
 # units (one finger each) sit in the same rows on both sides, so each device's centroid is on the trunks' axis.
@@ -145,11 +139,7 @@ class BiasGen:
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "bias_gen.gds"
-    devices = read_schematic(Path(argv[2]) if len(argv) > 2 else SCHEMATIC)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout.create_cell("bias_gen"), layout)
+    output, devices, layout, canvas = open_block(argv, "bias_gen")
     gen = BiasGen(devices, Mirror(canvas, 1))
     gen.trunks(0.0)
 
@@ -163,8 +153,7 @@ def main(argv):
     gen.column(RIGHT[matched:], 1, y)
     gen.finish()
 
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    write_block(layout, output)
 
 
 if __name__ == "__main__":

@@ -1,12 +1,6 @@
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from kit import Canvas, Device, Mirror, read_schematic, tied_bars, via2_row
-
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "gate_driver.spice"
+from kit import Device, Mirror, open_block, tied_bars, via2_row, write_block
 
 # column from the input edge up to the output edge
 COLUMN = ["xn1", "xp1", "xn2", "xp2", "xn3", "xp3"]
@@ -87,11 +81,7 @@ class Half:
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "gate_driver.gds"
-    devices = read_schematic(Path(argv[2]) if len(argv) > 2 else SCHEMATIC)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout.create_cell("gate_driver"), layout)
+    output, devices, layout, canvas = open_block(argv, "gate_driver")
 
     halves = [Half(devices, "p"), Half(devices, "n")]
     for half, sign in zip(halves, (-1, 1)):
@@ -107,8 +97,7 @@ def main(argv):
     outer = halves[0].trunk_span["vddd"][1]
     canvas.box("met2", -outer, BRIDGE[0], outer, BRIDGE[1])
 
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    write_block(layout, output)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
 import re
+from pathlib import Path
 
 import klayout.db as db
 
@@ -426,3 +427,18 @@ def trunk_spans(trunks, u, gap):
         spans[key] = (u, u + width)
         u += width + gap
     return spans, u - gap
+
+
+def open_block(argv, name):
+    """Output path, schematic devices, layout and top-cell canvas of a block script run as SCRIPT [GDS [SCHEMATIC]]."""
+    root = Path(__file__).resolve().parent.parent
+    output = Path(argv[1]) if len(argv) > 1 else root / "build" / "layout" / f"{name}.gds"
+    devices = read_schematic(Path(argv[2]) if len(argv) > 2 else root / "cells" / f"{name}.spice")
+    layout = db.Layout()
+    layout.dbu = 0.001
+    return output, devices, layout, Canvas(layout.create_cell(name), layout)
+
+
+def write_block(layout, output):
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))

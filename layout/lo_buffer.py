@@ -1,13 +1,7 @@
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from kit import (VIA1, VIA1_PITCH, Canvas, Device, Mirror, PolyResistor, Transpose, landing, mim, read_schematic,
-                 tied_bars, via2_row, via3_row)
-
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "lo_buffer.spice"
+from kit import (VIA1, VIA1_PITCH, Device, landing, mim, Mirror, open_block, PolyResistor, tied_bars, Transpose,
+                 via2_row, via3_row, write_block)
 
 # trunks from the centre line outward
 # The centre column's nets lie inside those of the side resistors, so that bars running out from the
@@ -231,11 +225,7 @@ def termination(canvas, devices, halves):
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "lo_buffer.gds"
-    devices = read_schematic(Path(argv[2]) if len(argv) > 2 else SCHEMATIC)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout.create_cell("lo_buffer"), layout)
+    output, devices, layout, canvas = open_block(argv, "lo_buffer")
 
     centre_half = max(Device(devices[name], devices[name]["nets"]).span() for name in CENTRE
                       if name != "xhold_cap") / 2
@@ -259,8 +249,7 @@ def main(argv):
         half.finish(top)
         half.label(top)
 
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    write_block(layout, output)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,7 @@
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from kit import (RING, VIA1, VIA1_PITCH, VIA3, VIA4, Canvas, Device, Mirror, mim, read_schematic,
-                 tied_bars, via2_row, via3_row)
-
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "pa_core.spice"
+from kit import (RING, VIA1, VIA1_PITCH, VIA3, VIA4, Device, mim, Mirror, open_block, tied_bars, via2_row, via3_row,
+                 write_block)
 
 # driver column from the bottom, each slot as (beside the trunks, beside the gate trunk)
 SLOTS = [("xgate_en_n", "xlast_n"), ("xgate_in_n", "xlast_p"), ("xgate_in_p", "xclamp"), ("xgate_en_p", None)]
@@ -198,11 +192,7 @@ class Half:
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "pa_core.gds"
-    devices = read_schematic(Path(argv[2]) if len(argv) > 2 else SCHEMATIC)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout.create_cell("pa_core"), layout)
+    output, devices, layout, canvas = open_block(argv, "pa_core")
 
     shared = [Device(devices[name], devices[name]["nets"]) for name in SHARED]
     trunk_u = max(device.span() for device in shared) / 2 + 1.5
@@ -243,8 +233,7 @@ def main(argv):
         via2_row(half.pen, half.vcas_u, 0.5, half.vcas_u + 1.0, 1.5)
     canvas.box("met2", -outer - 1.6, 0.5, outer + 1.6, 1.5)
 
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    write_block(layout, output)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,7 @@
 import sys
-from pathlib import Path
 
-import klayout.db as db
-
-from kit import (VIA1, VIA1_PITCH, VIA3, VIA4, Canvas, Device, Mirror, PolyResistor, mim_tile, read_schematic,
-                 tied_bars, trunk_spans, via2_row, via3_row)
-
-ROOT = Path(__file__).resolve().parent.parent
-SCHEMATIC = ROOT / "cells" / "pa_supply.spice"
+from kit import (VIA1, VIA1_PITCH, VIA3, VIA4, Device, mim_tile, Mirror, open_block, PolyResistor, tied_bars,
+                 trunk_spans, via2_row, via3_row, write_block)
 
 # decoupling field, rows from the bottom as (instance, rows); the resistor sits after the first row
 COLUMNS = 11
@@ -146,11 +140,7 @@ class Supply:
 
 
 def main(argv):
-    output = Path(argv[1]) if len(argv) > 1 else ROOT / "build" / "layout" / "pa_supply.gds"
-    devices = read_schematic(Path(argv[2]) if len(argv) > 2 else SCHEMATIC)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    canvas = Canvas(layout.create_cell("pa_supply"), layout)
+    output, devices, layout, canvas = open_block(argv, "pa_supply")
     pen = Mirror(canvas, 1)
     supply = Supply(devices, pen)
     supply.field()
@@ -232,8 +222,7 @@ def main(argv):
         name = PORTS.get(key, key)
         pen.label(name, "met3", (u0 + u1) / 2, y, pin=name.isupper())
 
-    output.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(output))
+    write_block(layout, output)
 
 
 if __name__ == "__main__":

@@ -96,10 +96,10 @@ vdd_excursion). With no decoupling it rose 35 mV above it at tt (wake bench, `si
 other blocks were drawn). VDDPA, whose 22 pF is not damped, rises further, and the datasheet gives both.
 
 The largest nfet_01v8 pair meets the specification's 1.98 V at 1.98 V at every corner, but misses the
-design target of 1.94 V at ss_cold and at tt after three recorded attempts (doc/failures.rst). The worst
-devices are the driver's last nfets, whose outputs kick 100 to 110 mV above VDDD. The stage still does not
-switch at zero voltage: the drain sits near 2.2 V when the switch gate crosses VDDD/2 (chain bench,
-zvs_v).
+design target of 1.94 V at ss_cold and at tt after three recorded attempts (wake bench, sign-off run, and
+the attempts in doc/failures.rst). The worst devices are the driver's last nfets, whose outputs kick 100
+to 110 mV above VDDD in the same records. The stage still does not switch at zero voltage: the drain sits
+at 2.25 V at tt when the switch gate crosses VDDD/2 (chain bench, zvs_v, sign-off run).
 
 ## Running it
 
@@ -164,7 +164,7 @@ the core's current steps on VDDD do not reach its trip point (doc/failures.rst, 
 Its 50 um header and 1.8 pF keep the drawn buffer's edges fast enough at ss for the first driver stage,
 which is sized to trip near the buffer's running level at every corner. The run header is sized so that
 VDDD stays near 1.48 V at 1.62 V and ss_cold, where the 0.15 um chain still switches every cycle, and near
-1.86 V at 1.98 V. Its gate falls over about 10 ns, so VDDD rises from below when SW_EN comes while VDDD is
+1.86 V at 1.98 V (chain and wake benches at ss_cold, every block extracted). Its gate falls over about 10 ns, so VDDD rises from below when SW_EN comes while VDDD is
 still charging through the idle header.
 
 ### Package and decoupling
@@ -179,7 +179,7 @@ VDD carries the drivers' carrier-rate current, which sees 7.7 ohm of package at 
 about 20 mA at each burst edge. With no decoupling the die's VDD rose 35 mV above the board supply at tt
 and 1.98 V (wake bench, `signoff sim`, on the macro before the other blocks were drawn). 40 pF straight on
 VDD met the 30 mV budget but rang with the package at 1.1 GHz for about eight cycles, and 60 pF all behind
-3 ohm raised the carrier ripple. pa_supply therefore holds 20 pF direct and 40 pF behind about 3 ohm, near
+3 ohm raised the carrier ripple (scratch chain deck at tt and 1.98 V with the enables dropped and raised). pa_supply therefore holds 20 pF direct and 40 pF behind about 3 ohm, near
 the package's characteristic impedance of 3.5 ohm, which settles after one overshoot. The row vdd_excursion
 holds the die's VDD within 30 mV of the board supply at 1.98 V at every corner, and the wake bench prints
 VDDPA's rise too. VDDPA feeds no nfet_01v8, and a damping resistance there would move X2, so its 22 pF
