@@ -490,7 +490,7 @@ Model lag on VDDD started at DRV_EN
 
 CI over its 15 minutes (open)
    With the package in every whole-macro bench, every block extracted and eight clock cycles in the
-   powerdown bench, a clean-clone `.ci/run` took 1300 s on 8 cores against the 15 minutes planned
+   powerdown bench, clean-clone `.ci/run` runs took 1300 and 1661 s on 8 cores against the 15 minutes planned
    (583 s in the CI of the previous landing). In the sign-off run the chain took 54 to 118 s a run, the
    wake 253 to 290 s and the powerdown 279 to 537 s, against 24 to 44, 125 to 137 and 65 to 92 s before.
    A wake run at tt and 1.98 V took 258 s with the package and 228 s without it, both with only pa_core

@@ -441,6 +441,8 @@ run before the blocks were drawn and the package added (388 s for the same confi
 run about twice as long and powerdown three to six times, so CI misses the plan's 15 minutes (see Open
 items). A whole `.ci/run` on a clean clone, with the build, the tests and the seven configurations,
 took 1300 s on 8 cores, the spec check of signoff/burstamp.toml 746 s of it and its planted faults 125 s.
+A second clean-clone run, after the layout scripts' shared opening moved into the kit module (layouts
+unchanged), took 1661 s on the same machine.
 
 
 ## Open items
