@@ -253,24 +253,57 @@ def duty_cycle(time, value, level, stop, cycles, f0=F0) -> float:
     return float(np.mean(high))
 
 
-def voltage_at_turn_on(time, drain, gate, level, stop, cycles, f0=F0) -> float:
-    """Mean drain voltage at the gate's rising crossings of `level` within the window."""
-    start = stop - cycles / f0
-    _window(time, start, stop)
+def crossings_in(time, value, level, direction, start, stop) -> list[float]:
+    """Every crossing of `level` in one direction between `start` and `stop`."""
     moments = []
     after = start
     while True:
         try:
-            moment = crossing(time, gate, level, "rise", after=after)
+            moment = crossing(time, value, level, direction, after=after)
         except MeasureError:
             break
         if moment >= stop:
             break
         moments.append(moment)
         after = moment
+    return moments
+
+
+def voltage_at_turn_on(time, drain, gate, level, stop, cycles, f0=F0) -> float:
+    """Mean drain voltage at the gate's rising crossings of `level` within the window."""
+    start = stop - cycles / f0
+    _window(time, start, stop)
+    moments = crossings_in(time, gate, level, "rise", start, stop)
     if len(moments) < cycles - 1:
         raise MeasureError(f"the gate rises through {level:.3g} V {len(moments)} times in {cycles} cycles")
     return float(np.mean(np.interp(moments, time, drain)))
+
+
+def complementary_skew(time, first, second, level, stop, cycles, f0=F0) -> float:
+    """Worse mean offset, rising or falling, of `first`'s edges from `second`'s same edges half a period earlier.
+
+    The two sides of a differential drive are compared edge for edge, so that a duty cycle shared by
+    both sides is no skew.
+    """
+    start = stop - cycles / f0
+    _window(time, start, stop)
+    half = 0.5 / f0
+    worst = 0.0
+    for direction in ("rise", "fall"):
+        own = crossings_in(time, first, level, direction, start + half, stop)
+        other = np.array(crossings_in(time, second, level, direction, start, stop))
+        if len(own) < cycles - 2 or len(other) < cycles - 1:
+            raise MeasureError(f"the sides {direction} through {level:.3g} V {len(own)} and {len(other)} times "
+                               f"in {cycles} cycles")
+        offsets = []
+        for moment in own:
+            earlier = other[other < moment]
+            if earlier.size:
+                offsets.append(moment - earlier[-1] - half)
+        offset = float(np.mean(offsets))
+        if abs(offset) > abs(worst):
+            worst = offset
+    return worst
 
 
 @dataclass
@@ -308,8 +341,9 @@ def chain():
 
     # switch turn-on at half the local rail
     rail = mean_power(time, np.ones_like(time), record["v(xdut.vddd)"], stop, CHAIN_CYCLES)
-    zvs, duty = {}, {}
+    zvs, duty, gates = {}, {}, {}
     for side, drain, gate in CHAIN_SIDES:
+        gates[side] = record[gate]
         zvs[side] = voltage_at_turn_on(time, record[drain], record[gate], rail / 2, stop, CHAIN_CYCLES)
         duty[side] = 100 * duty_cycle(time, record[gate], rail / 2, stop, CHAIN_CYCLES)
         print(f"side {side}: drain at turn-on {zvs[side]:.3f} V, gate duty cycle {duty[side]:.2f} %")
@@ -323,6 +357,8 @@ def chain():
     figure("h2_dbc", h2_dbc)
     figure("zvs_v", max(zvs.values()))
     figure("duty_pct", max(duty.values(), key=lambda value: abs(value - 50)))
+    skew = complementary_skew(time, gates["p"], gates["n"], rail / 2, stop, CHAIN_CYCLES)
+    figure("skew_ps", 1e12 * abs(skew))
 
 
 CORE_CYCLES = 20

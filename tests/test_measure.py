@@ -267,6 +267,31 @@ def test_turn_on_of_a_gate_that_never_rises_fails():
         measure.voltage_at_turn_on(time, np.ones_like(time), np.zeros_like(time), 0.75, time[-1], 20)
 
 
+@pytest.mark.parametrize("offset", [6e-12, -6e-12])
+def test_skew_of_a_late_side_either_way_round(offset):
+    # both sides at 53 % duty, so only the offset between them is skew
+    time = uneven_time(30 * PERIOD, step=1e-12)
+    first = square(time, 0.53)
+    second = square(time, 0.53, phase=0.5 + offset * F0)
+    measured = measure.complementary_skew(time, first, second, 0.75, time[-1], 20)
+    assert measured == pytest.approx(offset, abs=0.5e-12)
+
+
+def test_skew_of_one_late_edge_is_the_worse_edge():
+    # the first side's falling edge 8 ps late, its rising edge on time
+    time = uneven_time(30 * PERIOD, step=1e-12)
+    first = square(time, 0.5 + 8e-12 * F0)
+    second = square(time, 0.5, phase=0.5)
+    measured = measure.complementary_skew(time, first, second, 0.75, time[-1], 20)
+    assert measured == pytest.approx(8e-12, abs=0.5e-12)
+
+
+def test_skew_of_a_side_that_never_switches_fails():
+    time = uneven_time(30 * PERIOD)
+    with pytest.raises(MeasureError, match="times"):
+        measure.complementary_skew(time, square(time, 0.5), np.zeros_like(time), 0.75, time[-1], 20)
+
+
 def figures_printed(text):
     found = {}
     for line in text.splitlines():
