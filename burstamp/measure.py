@@ -415,45 +415,141 @@ def node_trace(record, net):
     return record[f"v({net})"]
 
 
+@dataclass
+class Stress:
+    nfet_max: float
+    nfet_worst: str
+    nfet_count: int
+    vds_max: float
+    vds_worst: str
+    vgs_max: float
+    vgs_worst: str
+    vgd_max: float
+    vgd_worst: str
+    switch_gates: list
+
+
+def device_stress(record, traces=None) -> Stress:
+    """Peaks over the whole record of every nfet_01v8 terminal pair and of the cascodes' terminal pairs."""
+    time = record.time
+    devices = simulated_devices()
+    if traces is None:
+        nets = {net for device in devices for net in device.nets.values()}
+        traces = {net: node_trace(record, net) for net in nets}
+    nfets = [device for device in devices if device.model == probes.NFET]
+    nfet_pairs = [pair for device in nfets for pair in probes.terminal_pairs(device)]
+    nfet_max, nfet_worst = largest_difference(time, traces, nfet_pairs)
+    stack = probes.cascodes(devices)
+
+    def stack_peak(first, second):
+        return largest_difference(time, traces, [(f"{device.name} {first}-{second}", device.nets[first],
+                                                  device.nets[second]) for device in stack])
+
+    sources = {device.nets["s"] for device in stack}
+    gates = sorted({device.nets["g"] for device in nfets if device.nets["d"] in sources})
+    if not gates:
+        raise MeasureError("no nfet_01v8 switch found under the cascodes")
+    return Stress(nfet_max, nfet_worst, len(nfets), *stack_peak("d", "s"), *stack_peak("g", "s"),
+                  *stack_peak("g", "d"), gates)
+
+
+def print_stress(stress):
+    print(f"worst nfet_01v8 pair: {stress.nfet_worst} ({stress.nfet_count} devices checked)")
+    print(f"worst cascode pairs: {stress.vds_worst}, {stress.vgs_worst}, {stress.vgd_worst}")
+    figure("nfet_max_v", stress.nfet_max)
+    figure("cascode_vds_max_v", stress.vds_max)
+    figure("cascode_vgs_max_v", stress.vgs_max)
+    figure("cascode_vgd_max_v", stress.vgd_max)
+
+
 def wake():
     record = read_raw(run_dir() / "wake.raw")
     time = record.time
     vdd = supply_vdd()
     result = settling(time, record["v(rfout)"], record["v(en)"], vdd, WAKE_FINAL_CYCLES)
-
-    devices = simulated_devices()
-    nets = {net for device in devices for net in device.nets.values()}
-    traces = {net: node_trace(record, net) for net in nets}
-    nfets = [device for device in devices if device.model == probes.NFET]
-    nfet_pairs = [pair for device in nfets for pair in probes.terminal_pairs(device)]
-    nfet_max, nfet_worst = largest_difference(time, traces, nfet_pairs)
-    stack = probes.cascodes(devices)
-    vds_max, vds_worst = largest_difference(
-        time, traces, [(f"{device.name} d-s", device.nets["d"], device.nets["s"]) for device in stack])
-    vgs_max, vgs_worst = largest_difference(
-        time, traces, [(f"{device.name} g-s", device.nets["g"], device.nets["s"]) for device in stack])
+    stress = device_stress(record)
 
     # switch gates until SW_EN reaches half the supply
     switch_on = crossing(time, record["v(sw_en)"], vdd / 2, "rise")
-    sources = {device.nets["s"] for device in stack}
-    gates = sorted({device.nets["g"] for device in nfets if device.nets["d"] in sources})
-    if not gates:
-        raise MeasureError("no nfet_01v8 switch found under the cascodes")
     early = time < switch_on
-    gate_early = max(float(np.max(traces[gate][early])) for gate in gates)
+    gate_early = max(float(np.max(node_trace(record, gate)[early])) for gate in stress.switch_gates)
 
-    print(f"worst nfet_01v8 pair: {nfet_worst} ({len(nfets)} devices checked)")
-    print(f"worst cascode pairs: {vds_worst}, {vgs_worst}")
-    print(f"switch gates checked before SW_EN: {', '.join(gates)}")
+    print(f"switch gates checked before SW_EN: {', '.join(stress.switch_gates)}")
     figure("settle_ns", 1e9 * result.settle_s)
     figure("final_dbm", result.final_dbm)
-    figure("nfet_max_v", nfet_max)
-    figure("cascode_vds_max_v", vds_max)
-    figure("cascode_vgs_max_v", vgs_max)
+    print_stress(stress)
     figure("gate_before_switch_v", gate_early)
     figure("switch_on_ns", 1e9 * (switch_on - result.enable_rise))
     figure("vdd_excursion_mv", 1e3 * rise_above(time, record["v(vdd)"], vdd))
     figure("vddpa_excursion_mv", 1e3 * rise_above(time, record["v(vddpa)"], vdd))
+
+
+NOLO_WINDOW = 20e-9
+NOLO_GATES = ("v(xdut.xcore.gate_p)", "v(xdut.xcore.gate_n)")
+
+
+def nolo():
+    record = read_raw(run_dir() / "nolo.raw")
+    time = record.time
+    stop = time[-1]
+    start = stop - NOLO_WINDOW
+    _window(time, start, stop)
+    late = time >= start
+    # source currents flow into the positive node, so a supplying source reads negative
+    vddpa = -mean_over(time, record["i(vvddpa)"], start, stop)
+    figure("vddpa_ma", 1e3 * vddpa)
+    for gate in NOLO_GATES:
+        side = gate[-2]
+        figure(f"gate_{side}_v", float(np.max(record[gate][late])))
+    figure("vddd_v", mean_over(time, record["v(xdut.vddd)"], start, stop))
+
+
+# the LO counts as stopped while the pins' difference stays under a quarter of its peak
+LO_ACTIVE_V = 0.2
+GATE_LOW_V = 0.1
+
+
+def lo_pause(time, lo, level=LO_ACTIVE_V):
+    """Start and end of the longest stretch in which |lo| stays under `level`, between two active spells."""
+    active = np.nonzero(np.abs(lo) > level)[0]
+    if active.size < 2:
+        raise MeasureError(f"the LO never exceeds {level:.3g} V")
+    gaps = np.diff(time[active])
+    longest = int(np.argmax(gaps))
+    if gaps[longest] < 10 / F0:
+        raise MeasureError("the LO never pauses for ten carrier cycles")
+    return float(time[active[longest]]), float(time[active[longest + 1]])
+
+
+def gates_low_after(time, gates, start, stop, level=GATE_LOW_V) -> float:
+    """Time from `start` until every gate has stayed under `level` up to `stop`."""
+    _window(time, start, stop)
+    inside = (time > start) & (time < stop)
+    high = np.zeros_like(inside)
+    for gate in gates:
+        high |= inside & (gate > level)
+    if not high.any():
+        return 0.0
+    last = int(np.nonzero(high)[0][-1])
+    if last + 1 >= len(time) or time[last + 1] >= stop:
+        raise MeasureError(f"a switch gate is still over {level:.3g} V when the LO starts again")
+    return float(time[last + 1] - start)
+
+
+def lo_stop():
+    record = read_raw(run_dir() / "lo_stop.raw")
+    time = record.time
+    stop, restart = lo_pause(time, record["v(lo_p)"] - record["v(lo_n)"])
+    stress = device_stress(record)
+    gates = [node_trace(record, gate) for gate in stress.switch_gates]
+    vddd = record["v(xdut.vddd)"]
+    paused = (time > stop) & (time < restart)
+
+    print(f"LO paused from {1e9 * stop:.3f} to {1e9 * restart:.3f} ns; switch gates {', '.join(stress.switch_gates)}")
+    figure("gates_low_ns", 1e9 * gates_low_after(time, gates, stop, restart))
+    figure("vddd_max_v", float(np.max(vddd)))
+    figure("vddd_paused_v", float(np.max(vddd[paused])))
+    print_stress(stress)
 
 
 CLOCK_PERIOD = 1 / 64e6
@@ -599,7 +695,7 @@ def powerdown():
     figure("lo_hold_offset_mv", 1e3 * worst)
 
 
-BENCHES = {"chain": chain, "core": core, "wake": wake, "powerdown": powerdown}
+BENCHES = {"chain": chain, "core": core, "wake": wake, "powerdown": powerdown, "nolo": nolo, "lo_stop": lo_stop}
 
 
 def main(argv=None):

@@ -5,9 +5,35 @@
 xsw_off_p sw_off SW_EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 xsw_off_n sw_off SW_EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * shifted from sw_off, so en_d stays low while VDDD ramps
-xen_p en_d sw_off VDDD VDDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2 as=4 pd=9 ps=18
+* en_d is also held low while the lo is idle
+xen_p en_d sw_off en_stack VDDD sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2 as=4 pd=9 ps=18
+xen_idle_p en_stack lo_idle VDDD VDDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 * weak, loads VDDD until the run header is off
 xen_n en_d sw_off VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+xen_idle_n en_d lo_idle VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+
+* lo activity detector
+* edges of IN_P and IN_N, each coupled into a node held near threshold
+xedge_cap_p edge_p IN_P sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xedge_res_p edge_p edge_bias VSS sky130_fd_pr__res_high_po w=0.35 l=9.4
+xedge_cap_n edge_n IN_N sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xedge_res_n edge_n edge_bias VSS sky130_fd_pr__res_high_po w=0.35 l=9.4
+* thick oxide, because the edge nodes swing below VSS while quiet sits at VDDD
+xedge_pull_p quiet edge_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+xedge_pull_n quiet edge_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84
+* each pull-down idles at an eighth of the charge current
+xbias_p edge_bias VSS VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias_n edge_bias edge_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2 as=4 pd=9 ps=18
+xbias_cap edge_bias VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* charge of quiet between edges
+xquiet_p quiet VSS VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* holds quiet against the kick through the pull-downs' gate overlap
+xquiet_cap quiet VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* two inverters onto lo_idle, the first tripping low
+xactive_p lo_active quiet VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
+xactive_n lo_active quiet VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+xidle_p lo_idle lo_active VDDD VDDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2 ad=0.145 as=0.29 pd=1.58 ps=3.16
+xidle_n lo_idle lo_active VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=2 ad=0.1218 as=0.2436 pd=1.42 ps=2.84
 
 * P side
 * gating nand

@@ -1,16 +1,23 @@
 import sys
 
-from kit import (RING, VIA1, VIA1_PITCH, VIA3, VIA4, Device, mim, Mirror, open_block, tied_bars, via2_row, via3_row,
-                 write_block)
+from kit import (RING, VIA1, VIA1_PITCH, VIA3, VIA4, Device, landing, mim, Mirror, open_block, PolyResistor, tied_bars,
+                 via2_row, via3_row, write_block)
 
 # driver column from the bottom, each slot as (beside the trunks, beside the gate trunk)
-SLOTS = [("xgate_en_n", "xlast_n"), ("xgate_in_n", "xlast_p"), ("xgate_in_p", "xclamp"), ("xgate_en_p", None)]
+SLOTS = [("xgate_en_n", "xlast_n"), ("xgate_in_n", "xlast_p"), ("xgate_in_p", "xclamp"), ("xgate_en_p", "xedge_pull")]
 SHARED = ["xsw_off_n", "xsw_off_p", "xen_n", "xen_p"]
+# the detector's centre devices stand above the level shift, so the drain straps keep their length
+DETECTOR = ["xen_idle_p", "xen_idle_n", "xidle_n", "xidle_p", "xactive_n", "xactive_p", "xquiet_p", "xbias_p", "xbias_n"]
+CENTRE_CAPS = ["xbias_cap", "xquiet_cap"]
 # the last stage drives the switch gates, so its drain bars are wide
 WIDE_BARS = {"xlast_n": 1.2, "xlast_p": 1.2}
+# Centre bars run out to a trunk's outer edge and the side detector's bars in to its inner edge, so the
+# nets they share (edge_bias) lie between the two groups and no bars of different nets meet.
 TRUNKS = [("vss", 2.0), ("vddd", 2.0), ("vdd", 1.0), ("sw_en", 1.0), ("sw_off", 1.0), ("en_d", 1.0),
-          ("in", 1.0), ("last_in", 1.0), ("gate_stack", 1.0)]
-SHARED_NETS = ("vddd", "vdd", "sw_en", "sw_off", "en_d", "vcas")
+          ("en_stack", 1.0), ("lo_idle", 1.0), ("lo_active", 1.0), ("quiet", 1.0), ("edge_bias", 1.0),
+          ("edge", 1.0), ("in", 1.0), ("last_in", 1.0), ("gate_stack", 1.0)]
+SHARED_NETS = ("vddd", "vdd", "sw_en", "sw_off", "en_d", "vcas", "en_stack", "lo_idle", "lo_active", "quiet", "edge_bias")
+MIM_MARGIN = 0.5
 TRUNK_GAP = 0.6
 GATE_TRUNK = 4.0
 CELL_GAP = 2.0
@@ -40,6 +47,7 @@ class Half:
         self.links["gate"] = []
         self.links["vcas"] = []
         self.vias3 = []
+        self.reach = {}
         self.trunk_span = {}
         u = trunk_u
         for key, width in TRUNKS:
@@ -59,6 +67,7 @@ class Half:
                 self.connect(self.device(far).draw(pen, far_u, y), far=True)
             y += height + CELL_GAP
         self.column_top = y
+        self.detector(column_u, y)
 
         # switch under cascode
         stack_u = self.gate_u + GATE_TRUNK + 1.0
@@ -123,6 +132,35 @@ class Half:
         self.drain = (cascode_u[0], drain_bottom, cascode_u[1], plate_top)
         self.top = plate_top + 1.0
 
+    def detector(self, u0, y0):
+        """Edge resistor and coupling MIM above the driver column."""
+        pen = self.pen
+        resistor = PolyResistor(self.specs["xedge_res"])
+        res_u = u0 + resistor.span() / 2
+        resistor.draw(pen, res_u, y0)
+        low, high = resistor.terminals
+        for (net, terminal) in (("edge", low), ("edge_bias", high)):
+            bar = (terminal[1] + 0.3, terminal[1] + 1.1) if net == "edge" else (terminal[3] - 1.1, terminal[3] - 0.3)
+            landing(pen, res_u, *bar)
+            pen.box("met2", self.trunk_span[net][0], bar[0], res_u, bar[1])
+            self.links[net].append(bar)
+
+        # IN on the bottom plate through a metal 2 jumper, edge on the top plate over metal 4
+        cap = self.specs["xedge_cap"]
+        cap_u = res_u + resistor.span() / 2 + 1.0 + MIM_MARGIN
+        cap_y = y0 + 3.5
+        jumper = (cap_y - 1.4, cap_y - 0.6)
+        pen.box("met3", cap_u - MIM_MARGIN, jumper[0] - 0.1, cap_u + cap["w"] + MIM_MARGIN, cap_y + cap["l"] + MIM_MARGIN)
+        pen.box("met4", cap_u, cap_y, cap_u + cap["w"], cap_y + cap["l"])
+        mim(pen, cap_u, cap_y, cap["w"], cap["l"])
+        pen.box("met2", self.trunk_span["in"][0], jumper[0], cap_u + cap["w"], jumper[1])
+        via2_row(pen, cap_u - MIM_MARGIN, jumper[0], cap_u + cap["w"], jumper[1])
+        self.links["in"].append(jumper)
+        strap = (cap_y + cap["l"] - 1.0, cap_y + cap["l"] - 0.2)
+        pen.box("met4", self.trunk_span["edge"][0], strap[0], cap_u, strap[1])
+        self.links["edge"].append(strap)
+        self.vias3.append(("edge", *strap))
+
     def connect(self, device, far=False):
         """Runs every bar inward to its trunk, on metal 4 over the inner device when far."""
         bars = tied_bars(device)
@@ -168,6 +206,7 @@ class Half:
             low = min(y0 for y0, _ in links) - 0.1
             high = max(y1 for _, y1 in links) + 0.1
             low = {"vss": 0.0, "vcas": 0.5}.get(key, low)
+            high = max(high, self.reach.get(key, high))
             self.pen.box("met3", u0, low, u1, high)
             for y0, y1 in links:
                 if (key, y0, y1) in self.vias3:
@@ -194,7 +233,7 @@ class Half:
 def main(argv):
     output, devices, layout, canvas = open_block(argv, "pa_core")
 
-    shared = [Device(devices[name], devices[name]["nets"]) for name in SHARED]
+    shared = [Device(devices[name], devices[name]["nets"]) for name in SHARED + DETECTOR]
     trunk_u = max(device.span() for device in shared) / 2 + 1.5
     column_u = trunk_u + sum(width + TRUNK_GAP for _, width in TRUNKS) - TRUNK_GAP + 1.5
 
@@ -203,18 +242,40 @@ def main(argv):
     for half, sign in zip(halves, (-1, 1)):
         half.build(Mirror(canvas, sign), trunk_u, column_u, heights)
 
-    # level shift on the centre line, above both columns
+    # level shift on the centre line, above both columns, then the detector's centre devices
     y = max(half.column_top for half in halves)
-    for device in shared:
+    strap_top = None
+    for index, device in enumerate(shared):
+        if index == len(SHARED):
+            strap_top = max([y] + [half.top for half in halves])
         device.draw(Mirror(canvas, 1), -device.span() / 2, y)
         for half in halves:
             half.connect_shared(device)
         y += device.height() + CELL_GAP
 
-    top = max([y] + [half.top for half in halves])
+    # detector MIMs on one ground plate between the VSS trunks, top plates out to their trunks on metal 4
+    inner = min(half.trunk_span["vss"][0] for half in halves)
+    plate_y = y
+    for name in CENTRE_CAPS:
+        cap = devices[name]
+        net = cap["nets"][0]
+        cap_y = y + MIM_MARGIN
+        mim(Mirror(canvas, 1), -cap["w"] / 2, cap_y, cap["w"], cap["l"])
+        canvas.box("met4", -cap["w"] / 2, cap_y, cap["w"] / 2, cap_y + cap["l"])
+        strap = (cap_y + cap["l"] / 2 - 0.4, cap_y + cap["l"] / 2 + 0.4)
+        for half in halves:
+            half.pen.box("met4", 0, strap[0], half.trunk_span[net][1], strap[1])
+            half.links[net].append(strap)
+            half.vias3.append((net, *strap))
+        y = cap_y + cap["l"] + MIM_MARGIN + CELL_GAP
+    plate_top = y - CELL_GAP
+    canvas.box("met3", -inner, plate_y, inner, plate_top)
     for half in halves:
-        half.finish(top)
-        half.label(top)
+        half.reach["vss"] = plate_top
+
+    for half in halves:
+        half.finish(strap_top)
+        half.label(strap_top)
 
     # ground strap and the cascode gate bridge along the bottom
     outer = max(half.vcas_u for half in halves) - 0.6

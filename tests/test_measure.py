@@ -541,3 +541,122 @@ def test_powerdown_bench_holds_the_macro_apart_from_its_ammeters():
     rest = [[renamed.get(word, word) for word in words] for words in probed_body if words not in ammeters]
     assert probed_header == header
     assert sorted(rest) == sorted(body)
+
+
+def nolo_run(tmp_path, monkeypatch, current, gates, stop=40e-9):
+    time = uneven_time(stop, step=20e-12)
+    ripple = 1e-4 * np.sin(2 * math.pi * time / 3e-9)
+    columns = [time, current + ripple, np.full_like(time, 1.95), gates[0] * (time > 30e-9), gates[1] * (time > 30e-9)]
+    write_raw(tmp_path / "nolo.raw", ["time", "i(vvddpa)", "v(xdut.vddd)", "v(xdut.xcore.gate_p)",
+                                      "v(xdut.xcore.gate_n)"], np.column_stack(columns))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    measure.nolo()
+
+
+@pytest.mark.parametrize("gates", [(0.3, 0.05), (0.05, 0.3)])
+def test_nolo_figures_either_way_round(tmp_path, monkeypatch, capsys, gates):
+    nolo_run(tmp_path, monkeypatch, -0.5e-3, gates)
+    found = figures_printed(capsys.readouterr().out)
+    assert found["vddpa_ma"] == pytest.approx(0.5, abs=1e-3)
+    assert (found["gate_p_v"], found["gate_n_v"]) == pytest.approx(gates)
+    assert found["vddd_v"] == pytest.approx(1.95)
+
+
+def test_nolo_record_shorter_than_its_window_fails(tmp_path, monkeypatch):
+    with pytest.raises(MeasureError, match="too short"):
+        nolo_run(tmp_path, monkeypatch, -0.5e-3, (0.0, 0.0), stop=15e-9)
+
+
+def test_nolo_without_its_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such record"):
+        measure.nolo()
+
+
+def paused_lo(time, stop, restart):
+    return np.where((time < stop) | (time > restart), 0.8 * np.sin(2 * math.pi * F0 * time), 0.0)
+
+
+def test_lo_pause_of_a_known_gap():
+    time = uneven_time(60e-9)
+    stop, restart = measure.lo_pause(time, paused_lo(time, 20e-9, 45e-9))
+    assert stop == pytest.approx(20e-9, abs=0.2 * PERIOD)
+    assert restart == pytest.approx(45e-9, abs=0.2 * PERIOD)
+
+
+def test_lo_that_never_pauses_fails():
+    time = uneven_time(30e-9)
+    with pytest.raises(MeasureError, match="never pauses"):
+        measure.lo_pause(time, paused_lo(time, 40e-9, 50e-9))
+
+
+def falling_gate(time, fall):
+    return np.where(time < fall, square(time, 0.5, high=1.9), 0.0)
+
+
+@pytest.mark.parametrize("p_fall, n_fall", [(23e-9, 26e-9), (26e-9, 23e-9)])
+def test_gates_low_waits_for_the_later_gate_either_way_round(p_fall, n_fall):
+    time = uneven_time(60e-9)
+    gates = [falling_gate(time, p_fall), falling_gate(time, n_fall)]
+    assert measure.gates_low_after(time, gates, 20e-9, 45e-9) == pytest.approx(6e-9, abs=0.6 * PERIOD)
+
+
+def test_gate_high_until_the_restart_fails():
+    time = uneven_time(60e-9)
+    gates = [falling_gate(time, 23e-9), np.where(time > 22e-9, 1.9, 0.0)]
+    with pytest.raises(MeasureError, match="still over"):
+        measure.gates_low_after(time, gates, 20e-9, 45e-9)
+
+
+STACK_CELLS = """.subckt burstamp_analog VDD VDDPA VSS LO_P LO_N
+xcore VDDD VCAS DRAIN_P DRAIN_N VSS core
+.ends burstamp_analog
+.subckt core VDDD VCAS DRAIN_P DRAIN_N VSS
+xswitch_p mid_p gate_p VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15
+xcascode_p DRAIN_P VCAS mid_p VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5
+xswitch_n mid_n gate_n VSS VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15
+xcascode_n DRAIN_N VCAS mid_n VSS sky130_fd_pr__nfet_g5v0d10v5 w=1000 l=0.5
+.ends core
+"""
+
+
+def lo_stop_run(tmp_path, monkeypatch, p_fall, n_fall, drain_peak):
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text(STACK_CELLS)
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "burstamp_analog.spice").write_text(STACK_CELLS)
+    time = uneven_time(60e-9)
+    drain = 1.98 + 2.0 * np.sin(2 * math.pi * F0 * time)
+    drain[np.argmin(np.abs(time - 10e-9))] = drain_peak
+    columns = {
+        "v(lo_p)": paused_lo(time, 20e-9, 45e-9) / 2, "v(lo_n)": -paused_lo(time, 20e-9, 45e-9) / 2,
+        "v(xdut.vddd)": np.where((time > 20e-9) & (time < 45e-9), 1.96, 1.86),
+        "v(xdut.xcore.gate_p)": falling_gate(time, p_fall), "v(xdut.xcore.gate_n)": falling_gate(time, n_fall),
+        "v(xdut.xcore.mid_p)": np.full_like(time, 0.2), "v(xdut.xcore.mid_n)": np.full_like(time, 0.2),
+        "v(xdut.drain_p)": drain, "v(xdut.drain_n)": np.full_like(time, 1.98), "v(xdut.vcas)": np.full_like(time, 1.93)}
+    write_raw(tmp_path / "lo_stop.raw", ["time", *columns], np.column_stack([time, *columns.values()]))
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.98")
+    measure.lo_stop()
+
+
+@pytest.mark.parametrize("p_fall, n_fall", [(22e-9, 27e-9), (27e-9, 22e-9)])
+def test_lo_stop_figures_either_way_round(tmp_path, monkeypatch, capsys, p_fall, n_fall):
+    lo_stop_run(tmp_path, monkeypatch, p_fall, n_fall, 6.5)
+    found = figures_printed(capsys.readouterr().out)
+    assert found["gates_low_ns"] == pytest.approx(7.0, abs=0.3)
+    assert found["vddd_max_v"] == pytest.approx(1.96)
+    assert found["vddd_paused_v"] == pytest.approx(1.96)
+    assert found["nfet_max_v"] == pytest.approx(1.9)
+    assert found["cascode_vds_max_v"] == pytest.approx(6.3)
+    assert found["cascode_vgs_max_v"] == pytest.approx(1.73)
+    assert found["cascode_vgd_max_v"] == pytest.approx(6.5 - 1.93)
+
+
+def test_lo_stop_without_its_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError, match="no such record"):
+        measure.lo_stop()
