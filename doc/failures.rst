@@ -311,6 +311,56 @@ Two-stage driver with a taper of 4.3
    and drain efficiency 29 %. Three stages with a taper near 2.4 and pfets 2.5 times the nfets replaced
    it.
 
+Rest state without the LO
+-------------------------
+
+Switches on with the LO at DC
+   With DRV_EN and SW_EN high and the LO at DC, both driver outputs sat at VDDD, so both switch gates did
+   too and VDDPA drew 124.9 mA at tt (nolo bench, lo_offset = 0.01, tt, schematic core as committed
+   before the detector). The last stage's enable is now also held low by an LO-activity detector, which
+   gives 0.46 nA at tt and 34 nA at ff_hot on the extracted core.
+
+Thick-oxide pull-downs dead at ss_cold
+   The detector's first cut coupled each driver output into a node held at VSS by a resistor. The edges
+   swung those nodes by about 0.9 V, which left the thick-oxide pull-downs under threshold at ss_cold,
+   and en_d never rose (pa_core scratch bench with ideal drive, ss_cold). The edge nodes now sit on a
+   diode-connected thick-oxide nfet, so each pull-down idles at a small fixed fraction of the charge
+   current and any edge turns it on.
+
+Edge bias pulled by the last edge
+   The first biased cut left the bias node with only gate capacitance, so the coupling MIMs moved it by a
+   few hundred millivolts on the last unpaired edge, and it took several nanoseconds to recover (pa_core
+   scratch bench, ss_cold). A 5 by 5 um MIM holds it.
+
+Slow charge of the idle node
+   With a 2 um long charge pfet and a 4 by 4 um MIM on the idle node (quiet), en_d fell 14.3 ns after
+   the LO stopped at ss_cold and 7.1 ns at tt (pa_core scratch bench). The charge pfet and its mirror on
+   the bias branch were shortened to 1 um and the MIM cut to 2 by 2 um, which gave 1.5 to 5.3 ns from the
+   stop to both gates low over the four corners in the same bench.
+
+Late driver edges released the detector
+   After the LO stopped at ss_cold and 1.98 V, the self-biased buffer drifted through its trip point and
+   the driver switched again 5 to 8 ns later. Each such edge released the detector for a few
+   nanoseconds, so the gates were last high 8.0 ns after the stop (lo_stop bench, ss_cold, schematic
+   core). Pull-downs of 0.42 um rejected one isolated pulse on each side (scratch bench), but in the
+   macro they left quiet at 0.44 V while the LO ran at ff_hot, close to the first inverter's trip point,
+   and slowed the stop, so the 1 um pull-downs were kept with the faster idle node below.
+
+Idle node slowed by its wiring
+   The first drawn core ran quiet up both sides of the centre column to a MIM at its top, 63 fF of
+   wiring, and the gates were last high 10.8 ns after the stop at ss_cold and 1.98 V (lo_stop bench,
+   extracted core). The devices on quiet now stand lowest in the centre column, its MIM is gone and the
+   charge pfet is 0.84 um wide, which gives 5.0 ns at ss_cold and 4.8 ns at ff_hot (same bench,
+   extracted). The late driver edge at ss_cold then pulls quiet down only to 0.85 V and does not release
+   the last stage.
+
+nfet_01v8 pair over 1.98 V with the LO stopped (open)
+   With the LO stopped and the last stage gated, the driver load vanishes and VDDD rises to within a few
+   millivolts of VDD. The first driver edges on the LO's return, and the bench's own start, then kick
+   gate_driver's xn3_p to 2.088 V at ss_cold and 2.051 V at ff_hot, both at 1.98 V (lo_stop bench,
+   extracted core). The row waits for the regulated driver rail, which holds VDDD in its window when the
+   load stops.
+
 Supply and decoupling
 ---------------------
 
@@ -396,6 +446,15 @@ Drain strap capacitance
    the cascode and a 72 um met5 strap over a tall column. Two rows of finger slots, a 24 um strap above the
    MIM and three drain and three source bars per cascode brought it to 190 fF at 90 fingers (213 fF at
    100 fingers, extracted).
+
+Single-finger thin devices without a gate contact
+   The kit module puts the gate contact across the fingers' poly bus, which is only 0.15 um wide on a
+   single-finger 0.15 um device, so the detector's small inverters could not be drawn. They have two
+   fingers.
+
+MIM plate jumper under the capacitor
+   The via2 row that joins the edge MIM's bottom plate to its IN jumper was placed under the capm layer
+   (12 capm.8 errors). The plate reaches 1.5 um below the capm and the jumper lands there.
 
 Benches and measurements
 ------------------------

@@ -6,9 +6,10 @@ from kit import (RING, VIA1, VIA1_PITCH, VIA3, VIA4, Device, landing, mim, Mirro
 # driver column from the bottom, each slot as (beside the trunks, beside the gate trunk)
 SLOTS = [("xgate_en_n", "xlast_n"), ("xgate_in_n", "xlast_p"), ("xgate_in_p", "xclamp"), ("xgate_en_p", "xedge_pull")]
 SHARED = ["xsw_off_n", "xsw_off_p", "xen_n", "xen_p"]
-# the detector's centre devices stand above the level shift, so the drain straps keep their length
-DETECTOR = ["xen_idle_p", "xen_idle_n", "xidle_n", "xidle_p", "xactive_n", "xactive_p", "xquiet_p", "xbias_p", "xbias_n"]
-CENTRE_CAPS = ["xbias_cap", "xquiet_cap"]
+# The detector's centre devices stand above the level shift, so the drain straps keep their length. The
+# devices on quiet come first, because the wiring on that node slows the detector's stop.
+DETECTOR = ["xquiet_p", "xactive_n", "xactive_p", "xidle_n", "xidle_p", "xen_idle_n", "xen_idle_p", "xbias_p", "xbias_n"]
+CENTRE_CAPS = ["xbias_cap"]
 # the last stage drives the switch gates, so its drain bars are wide
 WIDE_BARS = {"xlast_n": 1.2, "xlast_p": 1.2}
 # Centre bars run out to a trunk's outer edge and the side detector's bars in to its inner edge, so the
@@ -139,7 +140,7 @@ class Half:
         res_u = u0 + resistor.span() / 2
         resistor.draw(pen, res_u, y0)
         low, high = resistor.terminals
-        for (net, terminal) in (("edge", low), ("edge_bias", high)):
+        for net, terminal in (("edge", low), ("edge_bias", high)):
             bar = (terminal[1] + 0.3, terminal[1] + 1.1) if net == "edge" else (terminal[3] - 1.1, terminal[3] - 0.3)
             landing(pen, res_u, *bar)
             pen.box("met2", self.trunk_span[net][0], bar[0], res_u, bar[1])
@@ -253,7 +254,7 @@ def main(argv):
             half.connect_shared(device)
         y += device.height() + CELL_GAP
 
-    # detector MIMs on one ground plate between the VSS trunks, top plates out to their trunks on metal 4
+    # detector MIMs on a ground plate between the VSS trunks, top plates out to their trunks on metal 4
     inner = min(half.trunk_span["vss"][0] for half in halves)
     plate_y = y
     for name in CENTRE_CAPS:
