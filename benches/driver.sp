@@ -1,22 +1,19 @@
-driver: gate_driver alone into the input load of pa_core
+driver: lo_buffer and gate_driver from the 50 ohm LO sources into the input load of pa_core
+
+vvdd VDD 0 {vdd}
 
 * local rail through the headers, as in the core bench
 .param vddd_open = {vdd-0.030}
 .param r_header = {10.5/(vdd-0.9)}
 vvddd vddd_source 0 {vddd_open}
 rvddd vddd_source VDDD {r_header}
-xcvddd VDDD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 mult=33 m=33
+xcvddd VDDD 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=33
 
-* LO buffer output, 2.44 GHz at 50 % duty, about 30 ps from 20 to 80 %
-* The buffer's inverter sits behind its header, so its high level is about 0.16 V under VDD at tt.
-.param period = 409.836p
-.param edge = 50p
-.param lo_high = {vdd-0.16}
-.param r_buffer = 50
-vin_p source_p 0 pulse(0 {lo_high} 0 {edge} {edge} {period/2-edge} {period})
-rin_p source_p IN_P {r_buffer}
-vin_n source_n 0 pulse({lo_high} 0 0 {edge} {edge} {period/2-edge} {period})
-rin_n source_n IN_N {r_buffer}
+.include benches/lo_drive.inc
+
+xbuffer LO_P LO_N IN_P IN_N VDD 0 VDD lo_buffer
+cwire_in_p IN_P 0 8f
+cwire_in_n IN_N 0 8f
 
 xdut IN_P IN_N OUT_P OUT_N VDDD 0 gate_driver
 
@@ -47,35 +44,61 @@ cwire_last_n OUT_N last_in_n 3.1f
 cwire_vddd_n OUT_N VDDD 3.8f
 cwire_vss_n OUT_N 0 4.7f
 
-.save v(IN_P) v(IN_N) v(OUT_P) v(OUT_N) v(VDDD)
+.save v(OUT_P) v(OUT_N) v(gate_p) v(gate_n) v(VDDD)
 .options method=gear
-.tran 0.5p 8n 0 1p
+.tran 1p 20n 0 1p
 
-* delays from the inputs' mid level to the outputs' mid level in the last full cycles
-* OUT_P starts high and OUT_N low, so the P side's high time ends at the next count of falls.
+* ten cycles from 14.5 ns, levels at half the local rail
+* Skew compares each P edge with the N edge of the same direction half a period earlier, so that a
+* duty cycle shared by both sides is no skew.
 .control
 run
-meas tran vddd_mean avg v(VDDD) from=6n to=8n
-meas tran in_mean avg v(IN_P) from=4.098n to=7.787n
-let out_mid = vddd_mean/2
-let in_mid = in_mean
+meas tran vddd_mean avg v(VDDD) from=14.5n to=18.5n
+let mid = vddd_mean/2
+let period = 409.836e-12
+let cycles = 10
 
-meas tran rise_delay_p trig v(IN_P) val=$&in_mid fall=14 targ v(OUT_P) val=$&out_mid rise=14
-meas tran rise_delay_n trig v(IN_N) val=$&in_mid fall=14 targ v(OUT_N) val=$&out_mid rise=14
-meas tran fall_delay_p trig v(IN_P) val=$&in_mid rise=14 targ v(OUT_P) val=$&out_mid fall=14
-meas tran fall_delay_n trig v(IN_N) val=$&in_mid rise=14 targ v(OUT_N) val=$&out_mid fall=14
-meas tran high_p trig v(OUT_P) val=$&out_mid rise=14 targ v(OUT_P) val=$&out_mid fall=15
-meas tran high_n trig v(OUT_N) val=$&out_mid rise=14 targ v(OUT_N) val=$&out_mid fall=14
+let k = 0
+let high_p = 0
+let high_n = 0
+let gate_high = 0
+let offset_rise = 0
+let offset_fall = 0
+while k lt cycles
+  let start = 14.5e-9 + k*period
+  meas tran rise_p when v(OUT_P)=$&mid rise=1 td=$&start
+  meas tran fall_p when v(OUT_P)=$&mid fall=1 td=$&rise_p
+  meas tran next_p when v(OUT_P)=$&mid rise=1 td=$&fall_p
+  meas tran rise_n when v(OUT_N)=$&mid rise=1 td=$&start
+  meas tran fall_n when v(OUT_N)=$&mid fall=1 td=$&rise_n
+  meas tran next_n when v(OUT_N)=$&mid rise=1 td=$&fall_n
+  meas tran gate_rise when v(gate_p)=$&mid rise=1 td=$&start
+  meas tran gate_fall when v(gate_p)=$&mid fall=1 td=$&gate_rise
+  meas tran gate_next when v(gate_p)=$&mid rise=1 td=$&gate_fall
+  let early = rise_p - 0.75*period
+  meas tran rise_n_before when v(OUT_N)=$&mid rise=1 td=$&early
+  let early = fall_p - 0.75*period
+  meas tran fall_n_before when v(OUT_N)=$&mid fall=1 td=$&early
+  let high_p = high_p + (fall_p - rise_p)/(next_p - rise_p)
+  let high_n = high_n + (fall_n - rise_n)/(next_n - rise_n)
+  let gate_high = gate_high + (gate_fall - gate_rise)/(gate_next - gate_rise)
+  let offset_rise = offset_rise + rise_p - rise_n_before - period/2
+  let offset_fall = offset_fall + fall_p - fall_n_before - period/2
+  let k = k + 1
+end
 
-let skew_rise = abs(rise_delay_p - rise_delay_n)
-let skew_fall = abs(fall_delay_p - fall_delay_n)
-let skew_ps = 1e12*(skew_rise + skew_fall + abs(skew_rise - skew_fall))/2
-let duty_p_pct = 100*high_p/409.836e-12
-let duty_n_pct = 100*high_n/409.836e-12
-let delay_ps = 1e12*(rise_delay_p + fall_delay_p)/2
+let duty_p_pct = 100*high_p/cycles
+let duty_n_pct = 100*high_n/cycles
+let gate_duty_pct = 100*gate_high/cycles
+let skew_ps = 1e12*abs(offset_rise)/cycles
+if abs(offset_fall) gt abs(offset_rise)
+  let skew_ps = 1e12*abs(offset_fall)/cycles
+end
+let vddd_v = vddd_mean
 echo "skew_ps = $&skew_ps"
 echo "duty_p_pct = $&duty_p_pct"
 echo "duty_n_pct = $&duty_n_pct"
-echo "delay_ps = $&delay_ps"
+echo "gate_duty_pct = $&gate_duty_pct"
+echo "vddd_v = $&vddd_v"
 .endc
 .end

@@ -1,6 +1,7 @@
 """Device terminals of burstamp_analog, flattened as ngspice names them.
 
-The stress figures need every terminal of every nfet_01v8 and of the cascodes. This module flattens the
+The stress figures need every terminal of every nfet_01v8 (its low-threshold flavour included) and of
+the cascodes. This module flattens the
 subcircuits below the top instance (xdut in the benches), lists the devices with their terminal nets, and
 writes the .save lines that the wake bench includes.
 """
@@ -15,6 +16,8 @@ TOP = "burstamp_analog"
 INSTANCE = "xdut"
 GROUND = {"0", "gnd", "vss"}
 NFET = "sky130_fd_pr__nfet_01v8"
+# same gate oxide and rating as the nfet_01v8, so judged as one
+THIN_NFETS = {NFET, "sky130_fd_pr__nfet_01v8_lvt"}
 CASCODE = "sky130_fd_pr__nfet_g5v0d10v5"
 TERMINALS = ("d", "g", "s", "b")
 
@@ -80,8 +83,9 @@ def flatten(subckts, top=TOP, instance=INSTANCE, connections=None) -> list[Devic
                 if len(inner) != len(nodes):
                     raise ValueError(f"{local}: {len(nodes)} nodes for the {len(inner)} ports of {model}")
                 walk(model, local, {port: net(node) for port, node in zip(inner, nodes)})
-            elif model in (NFET, CASCODE):
-                devices.append(Device(local, model, dict(zip(TERMINALS, (net(node) for node in nodes)))))
+            elif model in THIN_NFETS or model == CASCODE:
+                kind = NFET if model in THIN_NFETS else model
+                devices.append(Device(local, kind, dict(zip(TERMINALS, (net(node) for node in nodes)))))
 
     walk(top, instance, connections)
     if not any(device.model == NFET for device in devices):

@@ -311,6 +311,41 @@ Two-stage driver with a taper of 4.3
    and drain efficiency 29 %. Three stages with a taper near 2.4 and pfets 2.5 times the nfets replaced
    it.
 
+Self-biased slicer without gain at ss_cold
+   A slicer fed through a 12 by 12 um MIM, self-biased by about 5 kohm of res_high_po, with a 12/6 um
+   standard-threshold inverter and 1/0.5 um cross-coupled inverters, stopped the switch-gate load with the
+   LO 3 dB under nominal at ss_cold (driver bench, gate_driver schematic, lo_buffer extracted). At ss,
+   -40 C and a VDDD of about 1.46 V a standard inverter biased at its trip point is close to weak
+   inversion. Loaded by an equal stage it has a gain of 0.27 at 2.44 GHz (AC scratch deck), so each stage
+   passed the buffer's 0.9 V triangle on without gain, and its distortion moved the mean by about 0.16 V
+   from stage to stage until a later stage stopped switching. The slicer now uses the low-threshold
+   devices (pfet_01v8_lvt at 0.35 um, nfet_01v8_lvt), which give a gain of 2.0 in the same deck. The
+   stress probes count nfet_01v8_lvt with the nfet_01v8.
+
+Wider slicers, longer chains and more AC-coupled stages
+   With standard-threshold devices the following were each run at ss_cold with the LO 3 dB under nominal
+   (driver bench, gate_driver schematic) and all lost the switch-gate pulses: a 20 kohm feedback with a
+   10 um MIM, a 24/12 um slicer, five stages with a taper of 2, a second AC-coupled self-biased stage, all
+   three stages AC coupled, and a 24/10 um slicer into a 16/6 um AC-coupled stage. In the chain at the
+   same corner and level four of them raised the switch gates in 11, 0, 7 and 14 of 20 cycles (scratch
+   copies, gate_driver schematic). The driver bench first ran for 12 ns and read the level before the
+   AC-coupled stages had settled, so it now runs for 20 ns.
+
+Strong cross-coupling latched one side
+   Cross-coupled inverters of 6/2.4 um on the slicer outputs, and 12/4.8 um on the second stage, held
+   the P and N slicers at unequal means (0.81 and 0.53 V), and the second stage stayed low (driver bench,
+   ss_cold, LO 3 dB under nominal, schematic). The forcing stays at 1/0.5 um.
+
+Low-threshold slicer tripping above the second stage
+   The low-threshold slicer trips about 90 mV higher than a standard inverter at 1.46 V, so a standard
+   20/8 um second stage read its output as high for too long, and the chain's switch-gate duty was 64.1 %
+   at ss_cold with the LO 3 dB under nominal (13.32 dBm). A 12/9 um slicer gave 54.5 %. A standard 28/8 um
+   second stage gave 49.6 % there, but 45.7 % at tt, 44.1 % at ff_hot and 36.4 % at ss_hot with 8.95 dBm,
+   because the two thresholds move apart with process and temperature. The second stage now uses the
+   slicer's devices and ratio (24/12 um), which gave 50.7, 53.3, 51.2 and 48.9 % at tt, ss_cold, ss_hot and
+   ff_hot, and the third stage's pfet went from 40 to 36 um, which brought ss_cold to 50.4 % and ff_hot to
+   48.0 %. All are chain runs on scratch copies with gate_driver as a schematic.
+
 Supply and decoupling
 ---------------------
 

@@ -54,3 +54,11 @@ def test_missing_top_fails(tmp_path):
     empty.write_text("* nothing\n")
     with pytest.raises(ValueError, match="no subcircuit"):
         probes.flatten(probes.read_subckts([empty]))
+
+
+def test_low_threshold_nfets_are_judged_as_nfet_01v8(tmp_path):
+    cells = tmp_path / "lvt.spice"
+    cells.write_text(CASE.read_text().replace("sky130_fd_pr__nfet_01v8 ", "sky130_fd_pr__nfet_01v8_lvt ", 1))
+    found = {device.name: device for device in probes.flatten(probes.read_subckts([cells]))}
+    assert len(found) == len(devices())
+    assert all(device.model in (probes.NFET, probes.CASCODE) for device in found.values())
