@@ -8,7 +8,7 @@ LAYERS = {
     "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "hvi": (75, 20), "hvntm": (125, 20),
     "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "via4": (71, 44),
-    "met5": (72, 20), "capm": (89, 44), "polyres": (66, 13), "rpm": (86, 20),
+    "met5": (72, 20), "capm": (89, 44), "polyres": (66, 13), "rpm": (86, 20), "lvtn": (125, 44),
 }
 LABEL_DATATYPE = 5
 PIN_DATATYPE = 16
@@ -130,6 +130,7 @@ class Device:
         self.model = spec["model"]
         self.kind = "p" if self.model.startswith("pfet") else "n"
         self.thick = "g5v0d10v5" in self.model
+        self.low_threshold = self.model.endswith("_lvt")
         self.nf = int(spec.get("nf", 1))
         self.finger = spec["w"] / self.nf
         self.length = spec["l"]
@@ -301,6 +302,10 @@ class Device:
         self.put(ring, outer[0], inner[3], outer[2], outer[3])
         self.put(ring, outer[0], outer[1], inner[0], outer[3])
         self.put(ring, inner[2], outer[1], outer[2], outer[3])
+        # The low-threshold implant takes the device implant's box, which encloses every gate by at least
+        # 0.55 um (0.18 needed) and keeps two devices' implants over 1 um apart (0.38 needed).
+        if self.low_threshold:
+            self.put("lvtn", *inner)
         if self.kind == "p":
             well = 0.33 if self.thick else 0.18
             self.put("nwell", x0 - well, y0 - well, x1 + well, y1 + well)
