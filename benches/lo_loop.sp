@@ -27,8 +27,11 @@ xnext_np next_n slice_n vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.
 xnext_nn next_n slice_n 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xcross_np slice_p slice_n vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcross_nn slice_p slice_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-cwire_p out_p 0 10f
-cwire_n out_n 0 10f
+* driver input wiring as extracted from the drawn gate_driver, ground and alongside the coupling MIM
+cwire_p out_p 0 3.88f
+cwire_n out_n 0 3.88f
+cedge_p out_p slice_in_p 14.4f
+cedge_n out_n slice_in_n 14.4f
 
 * The loop is left closed. A unit ac current goes into the output, then into the buffer input,
 * and the return ratio is T = -z_oi z_io / (z_oo z_ii) from the four transfer impedances.

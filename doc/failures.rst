@@ -346,6 +346,30 @@ Low-threshold slicer tripping above the second stage
    ff_hot, and the third stage's pfet went from 40 to 36 um, which brought ss_cold to 50.4 % and ff_hot to
    48.0 %. All are chain runs on scratch copies with gate_driver as a schematic.
 
+Slicer outputs shorted to VDDD in the first drawing of the slicer
+   The cross-coupled pair sits on the centre line beside the slicers, and its metal 2 bars crossed the
+   trunks at the same heights as the columns' metal 2 bars, so the extraction merged slice_p and slice_n
+   into VDDD (make extract, gate_driver). The pair's bars now rise to metal 4 beside it and cross the
+   trunks there.
+
+Feedback resistors left open in the first drawing of the slicer
+   The resistors lie inside the trunks, and their bars stopped at the trunks' near edges, short of the
+   via rows, so each head came out as a net of its own (make extract, gate_driver). The bars now run to
+   the far edge of their trunk.
+
+Switch-gate duty moved at the slow corners by the drawn slicer (open)
+   With gate_driver extracted, the chain's switch-gate duty reads 43.8 % at ss_cold and 42.8 % at ss_hot
+   against 50.4 and 48.4 % with its schematic, and the output power 10.57 and 10.16 dBm against 11.94 and
+   11.17 dBm. At tt and ff_hot the duty moves by less than half a point (chain bench of
+   signoff/burstamp.toml, every block extracted). At ss, -40 C, 1.62 V and low passives the chain gives
+   3.90 dBm at 29.7 % (chain bench of signoff/crossed.toml). Scratch copies at ss_cold, each the schematic
+   with one group of the extracted capacitors, gave 47.1 % with the 21 fF from each slicer output to the
+   rails, 49.1 % with the 2.5 fF from each slicer output to its own input, 47.7 % with the IN, OUT and
+   slice_in nets and 50.6 % with stage2. About 13 fF of the slicer output's rail capacitance lies in the
+   column's devices and their bars, and trunks 1.4 um further apart took only 0.8 fF off the coupling to
+   the slicer input (Magic on scratch layouts), so the slicer needs sizing margin for its wiring rather
+   than another drawing.
+
 Rest state without the LO
 -------------------------
 
