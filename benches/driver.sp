@@ -27,6 +27,9 @@ xgate_en_n_p gate_stack_p VDDD 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5
 xlast_p_p gate_p last_in_p VDDD VDDD sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 xlast_n_p gate_p last_in_p 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 cswitch_p gate_p 0 0.6p
+* edge coupling of the lo-activity detector
+xedge_cap_p edge_p OUT_P sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xedge_res_p edge_p 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.4
 
 xgate_in_p_n last_in_n OUT_N VDDD VDDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=10 ad=6.525 as=7.83 pd=47.9 ps=57.48
 xgate_en_p_n last_in_n VDDD VDDD VDDD sky130_fd_pr__pfet_01v8 w=45 l=0.15 nf=10 ad=6.525 as=7.83 pd=47.9 ps=57.48
@@ -35,6 +38,8 @@ xgate_en_n_n gate_stack_n VDDD 0 0 sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=6 ad=5
 xlast_p_n gate_n last_in_n VDDD VDDD sky130_fd_pr__pfet_01v8 w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 xlast_n_n gate_n last_in_n 0 0 sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 cswitch_n gate_n 0 0.6p
+xedge_cap_n edge_n OUT_N sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xedge_res_n edge_n 0 0 sky130_fd_pr__res_high_po w=0.35 l=9.4
 
 * wiring on IN_P and IN_N in the extracted core, quiet nets lumped to ground
 cwire_last_p OUT_P last_in_p 3.1f

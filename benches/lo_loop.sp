@@ -10,28 +10,28 @@ rsource_n lo_n 0 50
 xdut lo_p lo_n out_p out_n vdd 0 vdd lo_buffer
 
 * slicer of gate_driver on each side, with the cross-coupling and the second stage that it drives
-xcouple_p slice_in_p out_p sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcouple_p slice_in_p out_p sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xfeedback_p slice_in_p slice_p 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
-xslice_pp slice_p slice_in_p vddd vddd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xslice_pn slice_p slice_in_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnext_pp next_p slice_p vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xnext_pn next_p slice_p 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xslice_pp slice_p slice_in_p vddd vddd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+xslice_pn slice_p slice_in_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xnext_pp next_p slice_p vddd vddd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xnext_pn next_p slice_p 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xcross_pp slice_n slice_p vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcross_pn slice_n slice_p 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xcouple_n slice_in_n out_n sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcouple_n slice_in_n out_n sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 xfeedback_n slice_in_n slice_n 0 sky130_fd_pr__res_high_po w=0.35 l=4.4
-xslice_np slice_n slice_in_n vddd vddd sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-xslice_nn slice_n slice_in_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xnext_np next_n slice_n vddd vddd sky130_fd_pr__pfet_01v8 w=28 l=0.15 nf=4 ad=4.06 as=6.09 pd=29.16 ps=43.74
-xnext_nn next_n slice_n 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xslice_np slice_n slice_in_n vddd vddd sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=6 ad=2.61 as=3.48 pd=19.74 ps=26.32
+xslice_nn slice_n slice_in_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=9 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16
+xnext_np next_n slice_n vddd vddd sky130_fd_pr__pfet_01v8_lvt w=24 l=0.35 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xnext_nn next_n slice_n 0 0 sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
 xcross_np slice_p slice_n vddd vddd sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcross_nn slice_p slice_n 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * driver input wiring as extracted from the drawn gate_driver, ground and alongside the coupling MIM
-cwire_p out_p 0 3.88f
-cwire_n out_n 0 3.88f
-cedge_p out_p slice_in_p 14.4f
-cedge_n out_n slice_in_n 14.4f
+cwire_p out_p 0 5.34f
+cwire_n out_n 0 5.34f
+cedge_p out_p slice_in_p 21.8f
+cedge_n out_n slice_in_n 21.8f
 
 * The loop is left closed. A unit ac current goes into the output, then into the buffer input,
 * and the return ratio is T = -z_oi z_io / (z_oo z_ii) from the four transfer impedances.

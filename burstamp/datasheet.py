@@ -77,10 +77,43 @@ STRESS = (
     Line("Largest nfet_01v8 terminal pair", "V", ("stress_nfet",), bench="wake", condition="vdd=1.98", digits=3),
     Line("Cascode drain to source", "V", ("stress_cascode_vds",), bench="wake", condition="vdd=1.98"),
     Line("Cascode gate to source", "V", ("stress_cascode_vgs",), bench="wake", condition="vdd=1.98"),
+    Line("Cascode gate to drain", "V", printed="wake.cascode_vgd_max_v", bench="wake", condition="vdd=1.98"),
     Line("Die VDD above the board supply, package included", "mV", ("vdd_excursion",), bench="wake",
          condition="vdd=1.98", digits=1),
     Line("Die VDDPA above the board supply, package included", "mV", printed="wake.vddpa_excursion_mv",
          bench="wake", condition="vdd=1.98", digits=1),
+)
+
+LO_RANGE = (
+    Line("Switch-gate duty, LO at 0.4 V peak per side", "%", printed="chain.duty_pct", bench="chain", digits=1),
+    Line("P to N skew at the switch gates", "ps", ("gate_skew",), bench="chain", digits=2),
+    Line("Output power, LO at 0.28 V peak per side", "dBm", ("pout_low_lo",), bench="chain",
+         condition="lo_peak=0.28"),
+    Line("Switch-gate duty, LO at 0.28 V peak per side", "%", ("duty_low_lo",), bench="chain",
+         condition="lo_peak=0.28", digits=1),
+    Line("Output power, LO edges of 100 ps", "dBm", ("pout_slow_lo_edges",), bench="chain",
+         condition="lo_edge=100p"),
+    Line("Switch-gate duty, LO edges of 100 ps", "%", ("duty_slow_lo_edges",), bench="chain",
+         condition="lo_edge=100p", digits=1),
+)
+
+REST = (
+    *(Line(f"VDDPA current, LO held at DC, {offset:+g} mV at the pins", "mA", ("nolo_vddpa",), bench="nolo",
+           condition=f"lo_offset={offset / 1000:g}", digits=4) for offset in (-10, 10)),
+    Line("VDDD with the LO held at DC, +10 mV at the pins", "V", printed="nolo.vddd_v", bench="nolo",
+         condition="lo_offset=0.01", digits=3),
+    Line("LO stopping to both switch gates low", "ns", ("lo_stop_gates_low",), bench="lo_stop",
+         condition="vdd=1.98", digits=2),
+    Line("Largest VDDD, LO stopping and starting", "V", printed="lo_stop.vddd_max_v", bench="lo_stop",
+         condition="vdd=1.98", digits=3),
+    Line("Largest nfet_01v8 terminal pair, LO stopping and starting", "V", ("lo_stop_nfet",), bench="lo_stop",
+         condition="vdd=1.98", digits=3),
+    Line("Cascode drain to source, LO stopping and starting", "V", ("lo_stop_cascode_vds",), bench="lo_stop",
+         condition="vdd=1.98"),
+    Line("Cascode gate to source, LO stopping and starting", "V", ("lo_stop_cascode_vgs",), bench="lo_stop",
+         condition="vdd=1.98"),
+    Line("Cascode gate to drain, LO stopping and starting", "V", ("lo_stop_cascode_vgd",), bench="lo_stop",
+         condition="vdd=1.98"),
 )
 
 CHECKS = (
@@ -449,6 +482,12 @@ def render(macro, blocks, schematic, command):
         "Wake-up, power-down and start-up over the four corners", [(line, macro) for line in WAKE], schematic))
     text += section("stress", both, corner_table(
         "Device stress over the four corners at 1.98 V", [(line, macro) for line in STRESS], schematic))
+    text += section("lo_range", f"Every drawn block extracted, from {macro_source}. The schematic was not run at "
+                    "these LO levels and edges.", corner_table(
+        "LO input range over the four corners", [(line, macro) for line in LO_RANGE]))
+    text += section("rest", f"Every drawn block extracted, from {macro_source}. The schematic was not run "
+                    "without the LO.", corner_table(
+        "Rest state without the LO over the four corners", [(line, macro) for line in REST]))
     text += section("mismatch", f"Every drawn block extracted, from {macro_source}.", sample_table(
         "Mismatch at tt", MISMATCH, macro))
     own = [(line, run) for _, _, lines, run in blocks for line in lines]
@@ -457,7 +496,9 @@ def render(macro, blocks, schematic, command):
                     corner_table("Design checks over the four corners", [(line, macro) for line in CHECKS] + own))
     text += section("sequencer", f"From {macro_source}.", sample_table("Sequencer checks", SEQUENCER, macro))
 
-    every = [(line, macro) for line in CHARACTERISTICS + WAKE + STRESS + CHECKS + MISMATCH + SEQUENCER] + own
+    every = [(line, macro) for line in CHARACTERISTICS + WAKE + STRESS + LO_RANGE + REST + CHECKS + MISMATCH
+             + SEQUENCER]
+    every += own
     left_out = [(run.name, line.rows[0]) for line, run in every if absent(line, run)]
     return "\n".join(text), left_out
 

@@ -34,7 +34,9 @@ Block diagram
    CLK, RST_N, EN ---> wake_seq ---> BIAS_EN, DRV_EN, SW_EN, READY
 
 The driver chain and the last stage run from the local rail VDDD, which pa_supply switches on from VDD
-with DRV_EN and SW_EN. The LO buffer sits behind its own header and footer, which DRV_EN turns on. The
+with DRV_EN and SW_EN. The LO buffer sits behind its own header and footer, which DRV_EN turns on. Its
+output is AC coupled into the driver's self-biased slicer, so the driver slices at its own trip point
+wherever VDDD sits, and an LO-activity detector in pa_core keeps the switches off while no LO arrives. The
 bias generator is a beta multiplier with a start-up branch, and it sets the cascode gates (VCAS) about
 50 mV under VDD.
 
@@ -119,10 +121,15 @@ Operating conditions
      -
      - GHz
    * - LO drive, peak per side at the pins, from 50 ohm sources
-     -
+     - 0.28
      - 0.4
      -
      - V
+   * - LO edge time, 0 to 100 %
+     -
+     - 50
+     - 100
+     - ps
    * - CLK frequency
      -
      - 64
@@ -255,12 +262,40 @@ Device stress
 
 The stress figures are the largest voltages over the whole wake record, from power-down through
 wake-up, the burst and shut-down, with both supplies at 1.98 V at every corner. The nfet_01v8 figure
-covers every terminal pair of every nfet_01v8 inside burstamp_analog. The sequencer's kit cells lie
+covers every terminal pair of every nfet_01v8 and nfet_01v8_lvt inside burstamp_analog. The sequencer's kit cells lie
 outside it.
 
 .. include:: datasheet_tables.rst
    :start-after: .. stress-start
    :end-before: .. stress-end
+
+LO input range
+--------------
+
+The drive path holds every row from the nominal LO of 0.4 V peak per side down to 0.28 V (3 dB under
+nominal) and with edges from 50 to 100 ps. The duty cycle is taken at the switch gates, where the gate
+lies above half of VDDD, on the side farther from 50 %. The skew compares each edge of one switch gate
+with the same edge of the other half a period earlier. The specification column gives the project's own
+rows.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. lo_range-start
+   :end-before: .. lo_range-end
+
+Rest state
+----------
+
+With BIAS_EN, DRV_EN and SW_EN high and no LO, the switch gates stay low and VDDPA draws only leakage.
+The driver's slicer without an LO sits at mid-rail or falls to one side, so the LO-activity detector in
+pa_core holds the last stage's enable low until the driver's edges arrive. When the LO stops inside a
+burst the detector takes the last stage down in the same order as SW_EN falling, and it releases it
+again on the LO's return. With the load stopped VDDD rises towards VDD, so the driver's first edges on
+the LO's return kick its nfets over 1.98 V at 1.98 V (row lo_stop_nfet, open until the driver rail is
+regulated).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. rest-start
+   :end-before: .. rest-end
 
 Mismatch
 --------
@@ -374,9 +409,10 @@ Limitations
 - Only the second harmonic at RFOUT is measured. The higher harmonics and the spectrum of a burst's
   edges are not.
 - No noise figure is given, because ngspice has no periodic noise analysis.
-- Away from the four corners, at ss, -40 C, 1.62 V with low resistors and capacitors, the LO buffer's
-  output is too slow for the driver and the switches miss cycles (doc/failures.rst). At three other
-  crossings the held LO input has missed its 50 mV bound (doc/crossed_corners.rst).
+- With the LO stopped inside a burst at 1.98 V, the driver's nfets see more than 1.98 V when the LO
+  returns, because VDDD rises with the load stopped.
+- At three crossings of the corners the held LO input has missed its 50 mV bound, and at fs and ff,
+  -40 C and 1.98 V the largest nfet_01v8 pair reaches the 1.98 V limit (doc/crossed_corners.rst).
 
 Generating the tables and curves
 --------------------------------

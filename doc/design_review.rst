@@ -10,8 +10,11 @@ finding below is either fixed in the design or held open, and each names the tes
 Moving the LO buffer's header from VDDD to VDD, made for a crossing of the corners, changed the
 architecture and was reviewed the same way by one reviewer with no part in it (CR1 to CR5).
 The signed-off macro was then reviewed as a product (BR1 to BR6) and the plan that followed was read once
-more for faults between its parts (R3-1 to R3-5). Where the test or run is marked planned, the part that
-fixes the finding is not built yet.
+more for faults between its parts (R3-1 to R3-5). The macro with every block drawn was reviewed from a
+clean-clone run and scratch runs at crossings, at lower LO levels and without the LO (DM1 to DM6), and the
+plan that followed, which rebuilds the drive path and regulates the driver rail, was read for faults
+between its parts (R4-1 to R4-5). Where the test or run is marked planned, the part that fixes the
+finding is not built yet.
 Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.toml``.
 
 .. list-table::
@@ -310,3 +313,86 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
        31 ns after BIAS_EN.
      - Planned: DLY_BIAS counted on entry to STANDBY and only a finished count skipped.
      - Planned: seq_bench with EN one to three cycles after STBY and after reset.
+   * - DM1
+     - high
+     - The LO path sliced at levels that did not follow the signal. At ss, -40 C, 1.62 V and low passives
+       the buffer's output was a triangle around 0.66 V on a 1.48 V rail, the driver sliced it on VDDD at
+       1.54 V, and the gated last stage dropped 11 of 20 pulses, so the chain gave no output.
+     - The buffer's output is AC coupled into a slicer self-biased on VDDD by its own feedback resistor,
+       followed by a second stage of the same low-threshold devices and ratio, with weak cross-coupled
+       inverters forcing P and N complementary.
+     - Rows pout_crossed, drain_eff_crossed and chain_steady_crossed at ss_cold_low_passives
+       (signoff/crossed.toml); rows gate_skew and the chain's duty_pct; make crossed-corners.
+   * - DM2
+     - high
+     - Under 1.2 dB of LO margin at ss_cold, and 8.25 dBm at ss_hot 4.1 dB under the nominal level. The
+       LO level was one number that every bench drove.
+     - The slicer's low-threshold devices give gain at ss and -40 C, where a standard inverter at its
+       trip point has none at 2.44 GHz. The LO level and edge time are bench parameters, and the
+       datasheet gives the LO input range.
+     - Rows pout_low_lo and duty_low_lo (0.28 V peak per side), pout_slow_lo_edges and
+       duty_slow_lo_edges (100 ps edges), at every locked corner.
+   * - DM3
+     - high
+     - With DRV_EN and SW_EN high and the LO at DC both switch gates sat at VDDD, and VDDPA drew 124.9 mA
+       at tt and 147.5 mA at ff_hot.
+     - An LO-activity detector in pa_core senses the driver's edges and holds the last stage's enable low
+       while none arrive. It joins en_d in the slow enable path, so the gating NAND keeps two inputs.
+     - Row nolo_vddpa at every locked corner, 10 mV at the LO pins in each polarity; rows
+       lo_stop_gates_low and the lo_stop stress rows at 1.98 V.
+   * - DM4
+     - high
+     - The wake bench at 1.98 V read 1.9857 V on the largest nfet_01v8 pair at fs, -40 C, over the
+       specification's 1.98 V, and 1.9752 V at ff, -40 C. VDDD sits under VDD only by the headers' drop.
+     - Planned with the regulated driver rail. The two crossings are kept as rows now.
+     - Rows stress_nfet_crossed, stress_cascode_vds_crossed and stress_cascode_vgs_crossed at
+       fs_cold_high_supply and ff_cold_typical_passives (signoff/crossed.toml), pending where they miss.
+   * - DM5
+     - medium
+     - gate_driver's own row drove it with ideal pulses, so it passed where the driver failed behind the
+       drawn buffer.
+     - The driver bench drives gate_driver from the extracted lo_buffer and the 50 ohm LO sources.
+     - Row driver_skew in signoff/gate_driver.toml, duty printed per side.
+   * - DM6
+     - low
+     - The crossed-corner record predated the drawn blocks, and CI times were taken with other
+       simulations running.
+     - make crossed-corners runs the driver, nolo and wake benches too, at eleven crossings with every
+       block drawn, and writes doc/crossed_corners.rst. .ci/run prints its CPU time beside its wall time.
+     - doc/crossed_corners.rst; the CPU line of .ci/run.
+   * - R4-1
+     - high
+     - A pfet header can only source, so with the load stopped (no LO, the last stage gated) VDDD rises
+       to within about 20 mV of VDD and the driver's first edges on the LO's return kick to about 2.07 V.
+     - Planned: the regulated header as the only feed from DRV_EN on, and a sink that holds VDDD in its
+       window when the load stops.
+     - Row lo_stop_nfet at 1.98 V, pending until the rail is regulated; planned: stress rows on the DRIVE
+       step at every crossing.
+   * - R4-2
+     - high
+     - A self-biased slicer with forced complementary outputs cannot rest with both gates low, and its
+       input starts from VSS at every wake.
+     - The detector gates the last stage's enable after the forcing and stops it in SW_EN's order. The
+       slicer's feedback and coupling give a time constant of about 1.5 ns, inside the DRIVE step.
+     - Row nolo_vddpa with 10 mV offsets of each polarity; rows lo_stop_gates_low; row wakeup.
+   * - R4-3
+     - high
+     - A VDDD set point near 1.80 V leaves about 10 mV for the reference's spread, and a drop I R from a
+       constant-gm bias scales about 0.68 times from 27 to -40 C.
+     - Planned: the set point as a window from the reference's worst reading, its upper edge about
+       1.81 V.
+     - Planned: VDDD rows in the wake and nolo benches; the nolo and lo_stop benches print VDDD now.
+   * - R4-4
+     - high
+     - A phase-margin row at the corners' own supplies passes vacuously where the loop is saturated, and
+       the SW_EN load step would dip VDDD about 0.5 V through a slow loop.
+     - Planned: the loop's stability row at 1.98 V at the lightest and full loads, and the header's gate
+       preset from SW_EN.
+     - Planned: loop bench in signoff/pa_supply.toml; VDDD step row in the wake bench.
+   * - R4-5
+     - medium
+     - The operating point's search came before the PA-DAC, which re-cuts the core, and the CPU additions
+       passed the 5000 s line.
+     - The drive path first, then the regulated rail, then the PA-DAC, then the operating point. The CPU
+       line is 7000 s.
+     - CPU time printed by .ci/run.

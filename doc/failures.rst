@@ -357,7 +357,7 @@ Feedback resistors left open in the first drawing of the slicer
    via rows, so each head came out as a net of its own (make extract, gate_driver). The bars now run to
    the far edge of their trunk.
 
-Switch-gate duty moved at the slow corners by the drawn slicer (open)
+Switch-gate duty moved at the slow corners by the drawn slicer
    With gate_driver extracted, the chain's switch-gate duty reads 43.8 % at ss_cold and 42.8 % at ss_hot
    against 50.4 and 48.4 % with its schematic, and the output power 10.57 and 10.16 dBm against 11.94 and
    11.17 dBm. At tt and ff_hot the duty moves by less than half a point (chain bench of
@@ -369,6 +369,13 @@ Switch-gate duty moved at the slow corners by the drawn slicer (open)
    column's devices and their bars, and trunks 1.4 um further apart took only 0.8 fF off the coupling to
    the slicer input (Magic on scratch layouts), so the slicer needs sizing margin for its wiring rather
    than another drawing.
+   The slicer is now 18/9 um behind a 15 by 15 um MIM, so its gain no longer hangs on its own wiring,
+   which gave 11.91 dBm at 50.4 % at ss_cold and 11.94 dBm at 51.6 % at the crossing, but 57.0 % at
+   ss_cold with the LO 3 dB under nominal. A 24/12 um slicer gave 52.3 % at ss_cold and 53.8 % at the
+   crossing, and a 32/16 um second stage behind it no better. The output stage's pfet at 32 and 30 um
+   brought the low-LO duty to 50.7 and 46.9 % but the nominal one at ss_cold to 45.9 and 43.1 %, so it
+   stays at 34 um, between the two (chain bench, gate_driver extracted, each variant drawn and extracted
+   on a scratch copy).
 
 Rest state without the LO
 -------------------------

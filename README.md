@@ -13,9 +13,9 @@ synthesised and routed on the kit's standard cells.
           LO_P/LO_N (50 ohm, 2.44 GHz)
                |
           lo_buffer ---- gate_driver ---- pa_core ---------- out_xfmr ---- RFOUT (50 ohm)
-          AC coupled,    tapered,         gated last stage,  2:1, k 0.7,
-          self-biased    on VDDD          switches under     Q 10, centre-tap
-               |              |           cascodes, MIM      coil sets X2
+          AC coupled,    AC-coupled       LO-activity gate,  2:1, k 0.7,
+          self-biased    slicer, P/N      gated last stage,  Q 10, centre-tap
+               |         forced, VDDD     switches, cascodes coil sets X2
                |              |              |    ^
           DRV_EN      VDDD from pa_supply  SW_EN   VCAS
                ^              ^              ^    |
@@ -45,7 +45,7 @@ that joins the blocks (burstamp_analog) is a netlist with estimated wire loads.
 | VDD | supply | | core supply, 1.8 V (1.62 to 1.98 V) |
 | VDDPA | supply | | drain supply at the transformer centre tap, the same rail as VDD off the macro |
 | VSS | ground | | common ground and secondary return, the exposed pad |
-| LO_P, LO_N | input | RF, AC coupled | differential LO at 2.44 GHz, 0.4 V peak per side, 100 ohm differential termination |
+| LO_P, LO_N | input | RF, AC coupled | differential LO at 2.44 GHz, 0.4 V peak per side nominal (0.28 to 0.4 V, edges 50 to 100 ps), 100 ohm differential termination; without the LO the switches stay off |
 | RFOUT | output | RF, VDDPA | transformer secondary into 50 ohms |
 | CLK | input | VDD | 64 MHz sequencer clock, running in power-down |
 | RST_N | input | VDD, asynchronous | reset, active low, every enable low while asserted |
@@ -140,8 +140,8 @@ The datasheet is doc/datasheet.rst.
 | Block | File | Function |
 |---|---|---|
 | lo_buffer | cells/lo_buffer.spice | 100 ohm termination in two halves, 1.25 pF MIM coupling, a self-biased inverter per side (8.1 kohm feedback, 96 and 24 um) behind its own 50 um thick-oxide header from VDD, its own footer and 1.8 pF across its rails, the header turned on after the footer, and a replica on VDD (a short pfet behind a 5 um long thick-oxide header against a long nfet pair) that holds the inputs at the trip point through 200 kohm in power-down |
-| gate_driver | cells/gate_driver.spice | three inverters per side on VDDD, 18, 28 and 56 um of gate, the first stage wide enough for the buffer's slow edges at ss |
-| pa_core | cells/pa_core.spice | the SW_EN level shift onto VDDD, the last stage gated by SW_EN through a NAND, switch-gate clamps, 300 um nfet_01v8 switches under 1000 um nfet_g5v0d10v5 cascodes and 120 fF drain MIMs |
+| gate_driver | cells/gate_driver.spice | per side on VDDD, a 15 by 15 um MIM into a low-threshold slicer (18/9 um) self-biased by about 5 kohm of res_high_po, a second stage of the same devices and ratio (24/12 um), a standard output inverter (34/16 um), and 1/0.5 um cross-coupled inverters that force the P and N slicers complementary |
+| pa_core | cells/pa_core.spice | the SW_EN level shift onto VDDD, an LO-activity detector (each driver output coupled through a 3 by 3 um MIM onto a thick-oxide pull-down of an idle node charged from VDDD) that joins SW_EN in the slow enable path, the last stage gated through a two-input NAND, switch-gate clamps, 300 um nfet_01v8 switches under 1000 um nfet_g5v0d10v5 cascodes and 120 fF drain MIMs |
 | pa_supply | cells/pa_supply.spice | VDDD headers (180 um idle part on DRV_EN, 1200 um run part on DRV_EN and SW_EN), the VDDD discharge, 60 pF of VDDD and 10 pF of VCAS decoupling, and 60 pF of VDD decoupling (20 pF direct, 40 pF behind about 3 ohm) |
 | bias_gen | cells/bias_gen.spice | constant-gm beta multiplier on thick-oxide devices with a start-up kick, and VCAS from a cascode replica through a pfet source follower, about 50 mV under VDD |
 | out_xfmr | cells/out_xfmr.spice | 8.55 nH differential primary in two halves (k_ab = 0.6), 2.14 nH secondary, k = 0.7, every coil Q = 10 at its own frequency, 0.34 nH centre-tap coil, 1.06 pF secondary MIM and 22 pF of VDDPA decoupling |
@@ -160,9 +160,18 @@ MIM tops the stack's own capacitance up to that value. VCAS sits about 50 mV und
 cascodes the most overdrive that the supply allows.
 
 The driver chain and the last stage run from VDDD. The LO buffer runs from VDD behind its own header, so
-the core's current steps on VDDD do not reach its trip point (doc/failures.rst, doc/crossed_corners.rst).
-Its 50 um header and 1.8 pF keep the drawn buffer's edges fast enough at ss for the first driver stage,
-which is sized to trip near the buffer's running level at every corner. The run header is sized so that
+the core's current steps on VDDD do not reach its trip point (doc/failures.rst). Each threshold of the
+drive path follows the signal that it slices. The buffer's output is AC coupled into the driver's slicer,
+which its feedback resistor holds at its own trip point wherever VDDD sits, and the second stage uses the
+slicer's devices and ratio, so it trips at the slicer's mean level over process and temperature. Both are
+low-threshold devices, because at ss, -40 C and about 1.46 V a standard inverter at its trip point has no
+gain at 2.44 GHz. The slicer's input reaches its trip point within about 1.5 ns of VDDD rising, inside the
+DRIVE step.
+
+Without the LO a self-biased slicer with forced complementary outputs sits at mid-rail or falls to one
+side, and either would hold a switch on. The LO-activity detector in pa_core therefore holds the last
+stage's enable low until the driver's edges arrive, and takes it low within a few nanoseconds when they
+stop, the same way SW_EN falling does. It runs from VDDD, so it draws nothing in power-down. The run header is sized so that
 VDDD stays near 1.48 V at 1.62 V and ss_cold, where the 0.15 um chain still switches every cycle, and near
 1.86 V at 1.98 V (chain and wake benches at ss_cold, every block extracted). Its gate falls over about 10 ns, so VDDD rises from below when SW_EN comes while VDDD is
 still charging through the idle header.
@@ -358,23 +367,27 @@ bridges, which take no current, so those three sources have no series resistance
 
 | Bench | What it runs | Figures |
 |---|---|---|
-| chain | the macro with static enables from kit buffers, 60 ns, last 20 carrier cycles and the 20 before them | pout_dbm, pout_drift_db, drain_eff_pct, supply_mw, h2_dbc, zvs_v, duty_pct |
-| wake | the macro with wake_seq verilated in d_cosim, EN high for 200 ns, 60 ns past its fall | settle_ns, final_dbm, nfet_max_v, cascode_vds_max_v, cascode_vgs_max_v, gate_before_switch_v, vdd_excursion_mv, vddpa_excursion_mv |
+| chain | the macro with static enables from kit buffers, 60 ns, last 20 carrier cycles and the 20 before them; LO level (lo_peak) and edge time (lo_edge) are parameters | pout_dbm, pout_drift_db, drain_eff_pct, supply_mw, h2_dbc, zvs_v, duty_pct, skew_ps |
+| nolo | the macro with static enables and the LO held at DC, lo_offset of differential offset at the pins stepped in after the operating point, 60 ns | vddpa_ma, gate_p_v, gate_n_v, vddd_v |
+| lo_stop | the macro transmitting at 1.98 V, the LO held at its mid level from 25 to 65 ns and then restarted, 85 ns | gates_low_ns, vddd_max_v, nfet_max_v, cascode_vds_max_v, cascode_vgs_max_v, cascode_vgd_max_v |
+| wake | the macro with wake_seq verilated in d_cosim, EN high for 200 ns, 60 ns past its fall | settle_ns, final_dbm, nfet_max_v, cascode_vds_max_v, cascode_vgs_max_v, cascode_vgd_max_v, gate_before_switch_v, vdd_excursion_mv, vddpa_excursion_mv |
 | powerdown | the macro with wake_seq as kit cells and an ammeter in every block's supply pin, a 45 ns running reference, then from the power-down operating point with CLK and LO running, the charge of each supply and block over the last eight clock cycles | idd_ua, idd_vdd_ua, idd_vddpa_ua, idd_BLOCK_ua, lo_hold_error_mv |
 | startup | bias_gen after a 20 ns and a 1 ms supply ramp, against its conducting operating point | fast_ramp_settle_ns, slow_ramp_settle_ns |
-| lo_loop | return ratio of the LO buffer's self-bias loop, loaded by the first driver stage | phase_margin_deg |
+| lo_loop | return ratio of the LO buffer's self-bias loop, loaded by the driver's coupling MIM and slicer | phase_margin_deg |
 | xfmr | Z-parameters of the transformer model at 2.44 GHz | max_efficiency_pct |
 | model | block runs at the corner, the chain at the corner's supply, then the Verilog-A model | pout_error_db |
 | seq_bench, seq_reset, seq_flow | the sequencer's bench, reset test and flow | failures, unknown_outputs, setup_slack_ns, hold_slack_ns, route_violations |
 | core | pa_core alone (signoff/pa_core.toml): inputs from pulse sources through the last driver's output resistance, both sides high for 42 % of the period as the chain's driver is at tt, VDDD and VCAS through their supply impedance, drains into out_xfmr and 50 ohms | pout_dbm, pout_drift_db, drain_eff_pct |
-| driver | gate_driver alone (signoff/gate_driver.toml), driven differentially through a 50 ohm source with real edges, VDDD through its header resistance, each output into pa_core's NAND, last stage and switch gate | skew_ps, the output duty of each side |
+| driver | gate_driver (signoff/gate_driver.toml) behind the extracted lo_buffer, driven from the 50 ohm LO sources, VDDD through its header resistance, each output into pa_core's NAND, last stage and switch gate, 20 ns | skew_ps, duty_p_pct, duty_n_pct |
 | supply | pa_supply alone (signoff/pa_supply.toml), feeding the buffer, the driver, the extracted pa_core and out_xfmr into 50 ohms, VDD through the package, 16 ns | vddd_min_v |
 | device | on-resistance and drain capacitance of one output stack (for make x2-sweep) | r_on_ohm, drain_cap_ff |
 
 Carrier power, drain efficiency, settling and the power-down split are computed by burstamp/measure.py
 from the raw files that the decks write. zvs_v is the drain voltage when the switch gate rises through
 VDDD/2, the worse side, and duty_pct the share of the window in which the gate lies above VDDD/2, the side
-farther from 50 %. nfet_max_v covers every terminal pair of every nfet_01v8 inside burstamp_analog, listed
+farther from 50 %. skew_ps compares each edge of the P switch gate with the same edge of the N gate half a
+period earlier, the worse edge, so a duty shared by both sides is no skew. nfet_max_v covers every terminal
+pair of every nfet_01v8 and nfet_01v8_lvt inside burstamp_analog, listed
 by burstamp/probes.py from the simulated netlist, and the bench log names the worst device. The
 sequencer's kit cells lie outside burstamp_analog and are not in that figure. The powerdown bench
 integrates each current in the simulation itself, because a mean of the sampled currents keeps the LO's
@@ -393,13 +406,17 @@ or pa_supply change.
 | signoff/gate_driver.toml | analog | gate_driver's DRC and LVS, row driver_skew (P to N skew under 5 ps) |
 | signoff/bias_gen.toml | analog | bias_gen's DRC and LVS, row bias_startup (settling after a 20 ns ramp within 1000 ns) |
 | signoff/pa_supply.toml | analog | pa_supply's DRC and LVS, row supply_vddd (VDDD at least 1.40 V under the core's run current) |
-| signoff/crossed.toml | models | the crossings kept from doc/crossed_corners.rst |
+| signoff/crossed.toml | models | the crossings kept from doc/crossed_corners.rst: the chain at ss_cold_low_passives, the held LO input at three crossings, and the wake bench's stress at fs and ff, -40 C, 1.98 V |
 
 The project's own rows in signoff/burstamp.toml, added to the locked ones, are chain_steady (under
 0.05 dB between the chain's last two windows), lo_bias_hold (held LO input within 50 mV of its running
 level), switch_gate_hold (switch gates below 0.1 V until SW_EN), vdd_excursion (die VDD within 30 mV of
-the board supply at 1.98 V) and xfmr_max_efficiency (the transformer model no better than Q = 10 and
-k = 0.7 allow).
+the board supply at 1.98 V), xfmr_max_efficiency (the transformer model no better than Q = 10 and
+k = 0.7 allow), the LO input range (pout_low_lo and duty_low_lo with the LO at 0.28 V peak per side,
+pout_slow_lo_edges and duty_slow_lo_edges with 100 ps edges: at least 10 dBm and 50 +/- 5 % duty),
+gate_skew (P to N skew at the switch gates under 5 ps), the rest state (nolo_vddpa, at most 1 mA from
+VDDPA with the LO held at DC and 10 mV at the pins in each polarity) and the LO stopping inside a burst at
+1.98 V (lo_stop_gates_low within 10 ns, and the nfet_01v8 pair and cascode stress at the device limits).
 
 Planted faults, each a patch applied to a copy:
 
