@@ -99,7 +99,7 @@ LO_RANGE = (
 
 REST = (
     *(Line(f"VDDPA current, LO held at DC, {offset:+g} mV at the pins", "mA", ("nolo_vddpa",), bench="nolo",
-           condition=f"lo_offset={offset / 1000:g}", digits=4) for offset in (-10, 10)),
+           condition=f"lo_offset={offset / 1000:g}", digits=6) for offset in (-10, 10)),
     Line("VDDD with the LO held at DC, +10 mV at the pins", "V", printed="nolo.vddd_v", bench="nolo",
          condition="lo_offset=0.01", digits=3),
     Line("LO stopping to both switch gates low", "ns", ("lo_stop_gates_low",), bench="lo_stop",

@@ -22,9 +22,9 @@ xedge_res_n edge_n edge_bias VSS sky130_fd_pr__res_high_po w=0.35 l=9.4
 xedge_pull_p quiet edge_p VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 xedge_pull_n quiet edge_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 * each pull-down idles at a sixteenth of the charge current
-xbias_p edge_bias VSS VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbias_p edge_bias VSS VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xbias_n edge_bias edge_bias VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=2 as=4 pd=9 ps=18
-xbias_cap edge_bias VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xbias_cap edge_bias VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * charge of quiet between edges
 xquiet_p quiet VSS VDDD VDDD sky130_fd_pr__pfet_01v8 w=0.84 l=1 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * two inverters onto lo_idle, the first tripping low

@@ -420,6 +420,17 @@ Idle node slowed by its wiring
    extracted). The late driver edge at ss_cold then pulls quiet down only to 0.85 V and does not release
    the last stage.
 
+Detector released late at wake, VDDD overshot
+   With the first drawn detector the wake bench at ss_cold and 1.98 V read 2.037 V on the second driver
+   stage's nfet (every block extracted, the same conditions as the crossing ss_cold_high_supply). The edge
+   bias charged through its 0.42/1 um pfet into a 5 by 5 um MIM for about 18 ns after VDDD rose, so the
+   detector released the last stage only 18 ns after SW_EN, while the run header, already on, lifted the
+   unloaded VDDD to 1.933 V and the stage's kick of about 0.10 V came on top. The bias pfet is now
+   0.84/1 um and its MIM 3 by 3 um, which releases the last stage earlier and gave 1.966 V (same bench,
+   scratch copy). Doubling the idle node's charge pfet with it kept 2.033 V, and a bias pfet of
+   1.68/1 um with a 3.36/1 um charge pfet never released the last stage (lo_stop bench, ss_cold). The
+   stop now takes 7.6 ns at ss_cold and 1.98 V against 6.5 ns before, inside the 10 ns row.
+
 nfet_01v8 pair over 1.98 V with the LO stopped (open)
    With the LO stopped and the last stage gated, the driver load vanishes and VDDD rises to within a few
    millivolts of VDD. The first driver edges on the LO's return, and the bench's own start, then kick

@@ -129,7 +129,7 @@ results are committed:
 |---|---|---|
 | `make x2-sweep` | the X2 sweep below | doc/x2_sweep.csv, doc/x2_equations.csv and two PNGs |
 | `make model-bursts` | the model bench at tt, then 120 bursts and output power against supply on the model alone | doc/model_bursts.csv, doc/model_supply.csv |
-| `make crossed-corners` | the shortest bench of each block at nine crossings outside the locked corners | doc/crossed_corners.rst |
+| `make crossed-corners` | the shortest bench of each block and the chain, nolo, wake and powerdown benches at eleven crossings outside the locked corners | doc/crossed_corners.rst |
 | `make datasheet` | the schematic runs, the chain against supply and the wake record at tt, then the datasheet's tables and curves | doc/datasheet_tables.rst, doc/datasheet_supply.png, doc/datasheet_wake.png |
 | `make seq-bench`, `make seq-reset`, `make seq-flow` | the sequencer's own bench, reset test and flow, outside signoff | build/seq/ |
 
@@ -435,11 +435,13 @@ the datasheet's table generator.
 
 ### Crossed corners
 
-bin/crossed-corners runs the shortest bench of each block at nine crossings of process, supply,
-temperature and passives outside the locked corners (doc/crossed_corners.rst, recorded before the blocks
-other than pa_core were drawn). With the LO buffer on VDDD the chain failed at ss, -40 C, 1.62 V with low
-passives, which moved the buffer's header to VDD. That crossing, and the three at which the held LO input
-missed 50 mV, are rows of signoff/crossed.toml, which CI runs with every block extracted.
+bin/crossed-corners (`make crossed-corners`) runs the shortest bench of each block and the macro's chain,
+nolo, wake and powerdown benches at eleven crossings of process, supply, temperature and passives outside
+the locked corners, with every block extracted, and writes doc/crossed_corners.rst with burstamp/crossed.py.
+The crossings at which a row once failed are kept in signoff/crossed.toml, which CI runs: the chain at
+ss, -40 C, 1.62 V with low passives, where the drive path missed cycles until the driver sliced at its
+own trip point, the held LO input at three crossings, and the wake bench's stress at fs and ff, -40 C and
+1.98 V, where the driver's kick over VDDD reaches the nfet_01v8 limit.
 
 ### Run time
 
