@@ -357,14 +357,14 @@ full DRC rules and netgen LVS in its own configuration. Every port is labelled o
      - Width (um)
      - Height (um)
    * - pa_core
-     - 272.6
-     - 81.2
+     - 291.8
+     - 146.3
    * - lo_buffer
      - 164.6
      - 166.4
    * - gate_driver
-     - 31.8
-     - 59.1
+     - 43.6
+     - 71.9
    * - bias_gen
      - 132.2
      - 217.1
@@ -376,7 +376,7 @@ full DRC rules and netgen LVS in its own configuration. Every port is labelled o
 
    pa_core (layout/pa_core.py). The two halves mirror about the vertical centre line, the drains leave on
    24 um met5 straps at the top edge towards the transformer, and the sources join a VSS strap along the
-   bottom.
+   bottom. The LO-activity detector stands on the centre line above the SW_EN level shift.
 
 .. figure:: lo_buffer_layout.png
 
@@ -385,7 +385,8 @@ full DRC rules and netgen LVS in its own configuration. Every port is labelled o
 
 .. figure:: gate_driver_layout.png
 
-   gate_driver (layout/gate_driver.py), the two chains mirrored with equal output wires.
+   gate_driver (layout/gate_driver.py), the two chains mirrored with equal output wires, the coupling
+   MIMs at the input edge and the cross-coupled pair on the centre line.
 
 .. figure:: bias_gen_layout.png
 
@@ -411,8 +412,11 @@ Limitations
 - No noise figure is given, because ngspice has no periodic noise analysis.
 - With the LO stopped inside a burst at 1.98 V, the driver's nfets see more than 1.98 V when the LO
   returns, because VDDD rises with the load stopped.
-- At three crossings of the corners the held LO input has missed its 50 mV bound, and at fs and ff,
-  -40 C and 1.98 V the largest nfet_01v8 pair reaches the 1.98 V limit (doc/crossed_corners.rst).
+- The LO input range holds at the four corners. At the crossing of ss, -40 C, 1.62 V and low resistors
+  and capacitors the macro transmits 11.5 dBm at the nominal LO, but with the LO 3 dB under nominal the
+  switch-gate duty reaches 66 % there (doc/crossed_corners.rst).
+- At three crossings of the corners the held LO input has missed its 50 mV bound, and at fs, -40 C and
+  1.98 V the largest nfet_01v8 pair passes the 1.98 V limit (doc/crossed_corners.rst).
 
 Generating the tables and curves
 --------------------------------

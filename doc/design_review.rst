@@ -373,7 +373,7 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - A self-biased slicer with forced complementary outputs cannot rest with both gates low, and its
        input starts from VSS at every wake.
      - The detector gates the last stage's enable after the forcing and stops it in SW_EN's order. The
-       slicer's feedback and coupling give a time constant of about 1.5 ns, inside the DRIVE step.
+       slicer's feedback and coupling give a time constant of about 2.3 ns, inside the DRIVE step.
      - Row nolo_vddpa with 10 mV offsets of each polarity; rows lo_stop_gates_low; row wakeup.
    * - R4-3
      - high

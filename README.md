@@ -75,31 +75,39 @@ are in the datasheet, doc/datasheet.rst.
 
 ## Results
 
-`signoff run` ends `SIGNOFF PASS` on signoff/burstamp.toml and on the five block configurations
-(pa_core, lo_buffer, gate_driver, bias_gen and pa_supply), with every block extracted and the package in
-every whole-macro bench. signoff/crossed.toml ends `SIGNOFF OPEN`, with the chain at one crossing and
-the held LO input pending (see Open items). These runs of this revision (build/signoff/NAME) made the key
-parameters above and every table of the datasheet, and `.ci/run` repeats them.
+`signoff run` ends `SIGNOFF OPEN` on signoff/burstamp.toml, with every locked row met on the macro with
+every block extracted and the package in every whole-macro bench, and one project row open: the largest
+nfet_01v8 pair when the LO stops and restarts inside a burst at 1.98 V (see Open items). The five block
+configurations (pa_core, lo_buffer, gate_driver, bias_gen and pa_supply) end `SIGNOFF PASS`.
+signoff/crossed.toml ends `SIGNOFF OPEN` with the held LO input and the nfet_01v8 pair at fs, -40 C and
+1.98 V pending. These runs of this revision (build/signoff/NAME) made the key parameters above and every
+table of the datasheet, and `.ci/run` repeats them.
 
-In power-down the macro draws 0.38 uA at ss_cold and 0.84 uA at ff_hot (powerdown bench, sign-off run),
-against the specification's 5 uA at ff_hot. Most of it is the sequencer's clock-gate cell, the only cell
-on CLK, whose internal clock path switches every cycle at 64 MHz, 6 to 9 fC a cycle. With CLK held low the
-sequencer draws 5 nA (scratch run at ff_hot). The rest is the LO buffer's bias-hold replica, which is
-largest at ff_hot, and the output stage's leakage from VDDPA at 85 C. The running LO moves the total by
-about 2 % (scratch run at ff_hot without the LO). The earlier reading of 1.99 to 2.10 uA, flat over the
-corners and lowest at ff_hot, was mostly numerical. It was the mean of the sampled board current, which
-kept the LO's displacement current through the buffer's pins and the package as a DC error that changed
-with the time step (doc/failures.rst). The datasheet gives the current of every block at every corner.
+The drive path slices the LO at its own levels. With the LO 3 dB under its nominal level (0.28 V peak per
+side) the macro gives 11.50 to 14.92 dBm at a switch-gate duty of 49.2 to 54.0 %, and with 100 ps edges
+11.25 to 14.90 dBm at 47.7 to 50.3 %, over the four corners. The P to N skew at the switch gates is under
+0.06 ps without mismatch (chain bench, sign-off run). At ss, -40 C, 1.62 V with low passives, where the
+committed drive path of the previous revision gave no output, the chain gives 11.53 dBm at 49.2 % (make
+crossed-corners).
 
-With the package in place the die's VDD stays within 10 mV of the board supply at 1.98 V (row
-vdd_excursion). With no decoupling it rose 35 mV above it at tt (wake bench, `signoff sim`, before the
-other blocks were drawn). VDDPA, whose 22 pF is not damped, rises further, and the datasheet gives both.
+With every enable high and no LO the switches stay off, and VDDPA draws at most 34 nA (nolo bench at
+ff_hot, 10 mV at the LO pins in either polarity, sign-off run), against 147.5 mA before the LO-activity
+detector. When the LO stops inside a burst the switch gates are low 5.0 to 7.6 ns later (lo_stop bench at
+1.98 V, sign-off run).
 
-The largest nfet_01v8 pair meets the specification's 1.98 V at 1.98 V at every corner, but misses the
-design target of 1.94 V at ss_cold and at tt after three recorded attempts (wake bench, sign-off run, and
-the attempts in doc/failures.rst). The worst devices are the driver's last nfets, whose outputs kick 100
-to 110 mV above VDDD in the same records. The stage still does not switch at zero voltage: the drain sits
-at 2.25 V at tt when the switch gate crosses VDDD/2 (chain bench, zvs_v, sign-off run).
+In power-down the macro draws 0.84 uA at ff_hot (powerdown bench, sign-off run), against the
+specification's 5 uA. Most of it is the sequencer's clock-gate cell, the only cell on CLK, whose internal
+clock path switches every cycle at 64 MHz. The rest is the LO buffer's bias-hold replica, which is largest
+at ff_hot, and the output stage's leakage from VDDPA at 85 C. The datasheet gives the current of every
+block at every corner.
+
+With the package in place the die's VDD stays within 11 mV of the board supply at 1.98 V (row
+vdd_excursion). VDDPA, whose 22 pF is not damped, rises further, and the datasheet gives both.
+
+The largest nfet_01v8 pair meets the specification's 1.98 V at 1.98 V at every corner on the wake record
+(1.904 to 1.966 V), but misses the design target of 1.94 V at ss_cold (wake bench, sign-off run). The
+stage still does not switch at zero voltage: the drain sits near 2.2 V at tt when the switch gate crosses
+VDDD/2 (chain bench, zvs_v, sign-off run).
 
 ## Running it
 
@@ -165,16 +173,18 @@ drive path follows the signal that it slices. The buffer's output is AC coupled 
 which its feedback resistor holds at its own trip point wherever VDDD sits, and the second stage uses the
 slicer's devices and ratio, so it trips at the slicer's mean level over process and temperature. Both are
 low-threshold devices, because at ss, -40 C and about 1.46 V a standard inverter at its trip point has no
-gain at 2.44 GHz. The slicer's input reaches its trip point within about 1.5 ns of VDDD rising, inside the
-DRIVE step.
+gain at 2.44 GHz. The slicer's coupling MIM and feedback resistor settle with a time constant of about
+2.3 ns, inside the DRIVE step.
 
 Without the LO a self-biased slicer with forced complementary outputs sits at mid-rail or falls to one
 side, and either would hold a switch on. The LO-activity detector in pa_core therefore holds the last
 stage's enable low until the driver's edges arrive, and takes it low within a few nanoseconds when they
-stop, the same way SW_EN falling does. It runs from VDDD, so it draws nothing in power-down. The run header is sized so that
-VDDD stays near 1.48 V at 1.62 V and ss_cold, where the 0.15 um chain still switches every cycle, and near
-1.86 V at 1.98 V (chain and wake benches at ss_cold, every block extracted). Its gate falls over about 10 ns, so VDDD rises from below when SW_EN comes while VDDD is
-still charging through the idle header.
+stop, the same way SW_EN falling does. It runs from VDDD, so it draws nothing in power-down.
+
+The run header is sized so that VDDD stays near 1.48 V at 1.62 V and ss_cold, where the chain still
+switches every cycle, and near 1.86 V at 1.98 V (chain and wake benches at ss_cold, every block
+extracted). Its gate falls over about 10 ns, so VDDD rises from below when SW_EN comes while VDDD is still
+charging through the idle header.
 
 ### Package and decoupling
 
@@ -253,9 +263,9 @@ X2 = 1 up the points miss the specification's 30 % at ss_hot, and from X2 = 2 al
 
 | Block | Size (um) | Script | Layout needs |
 |---|---|---|---|
-| pa_core | 272.6 by 81.2 | layout/pa_core.py | halves mirrored, each switch under its cascode with dummy fingers, drains on met5 straps at the top edge, the last stage between the switch arrays |
+| pa_core | 291.8 by 146.3 | layout/pa_core.py | halves mirrored, each switch under its cascode with dummy fingers, drains on met5 straps at the top edge, the last stage between the switch arrays, the LO-activity detector on the centre line above the level shift |
 | lo_buffer | 164.6 by 166.4 | layout/lo_buffer.py | P and N sides mirrored about the centre line with their coupling MIMs, resistors and inverters, the replica on the centre line, outputs on the top edge towards the driver |
-| gate_driver | 31.8 by 59.1 | layout/gate_driver.py | the two chains mirrored about a VSS trunk on the centre line, outputs at equal wire length on the top edge |
+| gate_driver | 43.6 by 71.9 | layout/gate_driver.py | the two chains mirrored about the centre line, coupling MIMs at the input edge, feedback resistors and the cross-coupled pair on the centre line, outputs at equal wire length on the top edge |
 | bias_gen | 132.2 by 217.1 | layout/bias_gen.py | the 1:4 pfet mirror and the nfet pair in common centroid with dummies, both resistors in equal segments with dummy segments |
 | pa_supply | 374.0 by 318.0 | layout/pa_supply.py | both headers along the top edge that meets pa_core's VDDD, the MIM decoupling tiled below them |
 
@@ -445,41 +455,35 @@ own trip point, the held LO input at three crossings, and the wake bench's stres
 
 ### Run time
 
-| Run | Runs per sign-off | Wall time each (s) |
-|---|---|---|
-| chain | 4 corners and 8 mismatch samples | 54 to 118 |
-| wake | 4 corners and 4 at 1.98 V | 253 to 290 |
-| powerdown | 4 | 279 to 537 |
-| model | 4 | 414 to 440 |
-| startup, lo_loop, xfmr | 4 each | under 25 |
-
-Times are read off the run folders of the sign-off run of signoff/burstamp.toml, made with six cores
-while two other simulations ran. That run took 1644 s of wall time, 1498 s of it the spec check and 145 s
-the three planted faults. The five block configurations took 13 to 82 s each on two cores. Against the
-run before the blocks were drawn and the package added (388 s for the same configuration), chain and wake
-run about twice as long and powerdown three to six times, so CI misses the plan's 15 minutes (see Open
-items). A whole `.ci/run` on a clean clone, with the build, the tests and the seven configurations,
-took 1300 s on 8 cores, the spec check of signoff/burstamp.toml 746 s of it and its planted faults 125 s.
-A second clean-clone run, after the layout scripts' shared opening moved into the kit module (layouts
-unchanged), took 1661 s on the same machine.
-
+The sign-off run of signoff/burstamp.toml on this revision took 2224 s of wall time and 8433 s of CPU time
+(user and system) on five cores, with `make crossed-corners` running beside it on three more, so its CPU
+time is inflated by the shared cores. Against the previous revision it adds eight chain runs for the LO
+input range, eight short nolo runs and four lo_stop runs at 1.98 V, and signoff/crossed.toml adds two wake
+runs at the cold crossings at 1.98 V. `.ci/run` prints its own wall and CPU time (user and system of every
+child process) at its end, and a whole CI run is budgeted at 7000 CPU seconds.
 
 ## Open items
 
 Every row that is not met stands in signoff/pending with its reason, and `.ci/run` prints that list. Every
 row of the specification is met at the locked corners with every block extracted. What stays open:
 
-- At the crossing of ss, -40 C, 1.62 V and low passives the drawn LO buffer and driver miss switch cycles,
-  so the three chain rows of signoff/crossed.toml there stand in signoff/pending after eleven recorded
-  attempts. The held LO input at the other crossings is pending as before.
-- The largest nfet_01v8 pair misses the design target of 1.94 V at ss_cold and tt (best 1.967 V), inside
-  the specification's 1.98 V.
-- The stage does not switch at zero voltage and the switch-stage loss at tt was last measured at
+- With the LO stopped inside a burst and the last stage gated, VDDD rises to 1.94 to 1.96 V at 1.98 V,
+  and the driver's first edges on the LO's return kick its second stage's nfet to 2.02 to 2.07 V (row
+  lo_stop_nfet). The regulated driver rail, which holds VDDD in a window when the load stops, is the
+  next step of the plan.
+- At fs, -40 C and 1.98 V the largest nfet_01v8 pair passes 1.98 V in the wake bench (row
+  stress_nfet_crossed of signoff/crossed.toml), for the same reason: VDDD sits under VDD only by the
+  headers' drop.
+- The held LO input misses 50 mV at one crossing (row lo_bias_hold_crossed).
+- With the LO 3 dB under nominal at ss, -40 C, 1.62 V and low passives, the switch-gate duty reaches 66 %,
+  although the output power holds (doc/crossed_corners.rst). The LO input range rows hold at the locked
+  corners.
+- The largest nfet_01v8 pair misses the design target of 1.94 V at ss_cold (1.966 V), inside the
+  specification's 1.98 V.
+- The stage does not switch at zero voltage, and the switch-stage loss at tt was last measured at
   13.1 mW, against 10 mW. The operating-point search that addresses both is not built yet.
-- CI runs longer than the 15 minutes planned on 8 cores, because the package and the drawn blocks
-  roughly doubled the chain and wake runs and the powerdown bench now averages eight clock cycles.
-- VDDPA, whose decoupling is not damped, rises 70 to 106 mV above the board supply at 1.98 V (wake bench,
-  sign-off run).
+- VDDPA, whose decoupling is not damped, rises about 100 mV above the board supply at 1.98 V (wake
+  bench, sign-off run).
 
 Each is recorded with its attempts in doc/failures.rst, and the reviews of the plan in
 doc/design_review.rst.
