@@ -415,8 +415,8 @@ Limitations
 - The LO input range holds at the four corners. At the crossing of ss, -40 C, 1.62 V and low resistors
   and capacitors the macro transmits 11.5 dBm at the nominal LO, but with the LO 3 dB under nominal the
   switch-gate duty reaches 66 % there (doc/crossed_corners.rst).
-- At three crossings of the corners the held LO input has missed its 50 mV bound, and at fs, -40 C and
-  1.98 V the largest nfet_01v8 pair passes the 1.98 V limit (doc/crossed_corners.rst).
+- At fs, -40 C and 1.98 V the largest nfet_01v8 pair reaches 1.9795 V, and at fs, 85 C and 1.98 V the
+  held LO input 48.3 mV, both just inside their limits (signoff/crossed.toml, doc/crossed_corners.rst).
 
 Generating the tables and curves
 --------------------------------

@@ -138,7 +138,7 @@ Buffer outputs kicked to 2.18 V by the header
    header gate alone gave 2.14 V, because the header still conducted with or before the footers. The
    header gates now have their own receiver, whose weak pull-down waits for the footer gate.
 
-Held level past 50 mV at crossings (open)
+Held level past 50 mV at crossings
    The replica draws under 1 uA and cannot follow the buffer header's drop, which comes from the
    buffer's own current. At ff, -40 C, 1.98 V with low passives the powerdown bench held the input
    61.3 mV below its running level, at fs, -40 C, 1.62 V with high passives 54.1 mV below it, and at
@@ -147,8 +147,10 @@ Held level past 50 mV at crossings (open)
    -71 to -73 mV at sf, -40 C with the buffer still on VDDD, and -52.5 mV at fs, -40 C, 1.62 V with the
    header on VDD. At the locked corners from 1.62 to 1.98 V it reads -38.1 to +34.9 mV, and ten mismatch
    seeds spread it by 4.4 to 5.1 mV (buffer-alone runs of the review). The held level only sets how long
-   the input takes to re-settle at wake-up, about 30 ns while VDDD charges (same runs). These crossings
-   stand in signoff/pending.
+   the input takes to re-settle at wake-up, about 30 ns while VDDD charges (same runs). With the driver's
+   slicer AC coupled, the buffer's output carries the coupling MIM instead of the first stage's gates, and
+   the crossings read 34.4, 48.3 and 23.1 mV (powerdown bench of signoff/crossed.toml, every block
+   extracted), inside 50 mV, the one at fs, 85 C and 1.98 V with 1.7 mV to spare.
 
 Held LO input off after drawing
    The drawn buffer's output carries about 50 fF more than the schematic, most of it the pfet's own
@@ -169,7 +171,7 @@ Switch gates stopped at ss with the buffer drawn
    into the core's input load), so the first stage was made wide enough that one device size no longer
    decides the duty.
 
-Switches missing cycles again at ss, -40 C, 1.62 V and low passives (open)
+Switches missing cycles again at ss, -40 C, 1.62 V and low passives
    With the buffer and the driver drawn, the buffer input at this crossing swings 0.68 V peak to peak
    against 0.79 V at ss_cold, because the low resistor corner lowers the termination and so the LO at the
    pins, and the low capacitor corner lowers the coupling MIM. The buffer's output is then a triangle from
@@ -181,8 +183,8 @@ Switches missing cycles again at ss, -40 C, 1.62 V and low passives (open)
    stage's pfet at 10, 14 and 16 um (0, 0 and 0), 14 um with an 80/20 um buffer inverter (11), and 14 um
    with a 60 um header (13). Every move loses cycles in one direction or the other, because a driver that
    stops switching draws less from VDDD, which then rises and moves each stage's trip point further. The
-   three rows of this crossing stand in signoff/pending. A fix needs more gain ahead of the first driver
-   stage, such as a second self-biased stage, rather than another size.
+   fix was the AC-coupled, self-biased slicer of low-threshold devices below, which gives 11.53 dBm at
+   49.2 % here (chain bench of signoff/crossed.toml, every block extracted).
 
 Gate driver and output core
 ---------------------------
