@@ -415,8 +415,9 @@ Limitations
 - The LO input range holds at the four corners. At the crossing of ss, -40 C, 1.62 V and low resistors
   and capacitors the macro transmits 11.5 dBm at the nominal LO, but with the LO 3 dB under nominal the
   switch-gate duty reaches 66 % there (doc/crossed_corners.rst).
-- At fs, -40 C and 1.98 V the largest nfet_01v8 pair reaches 1.9795 V, and at fs, 85 C and 1.98 V the
-  held LO input 48.3 mV, both just inside their limits (signoff/crossed.toml, doc/crossed_corners.rst).
+- At fs, -40 C and 1.98 V the largest nfet_01v8 pair reaches 1.9795 V with typical passives and
+  1.9834 V with high ones, over the specification's 1.98 V, and at fs, 85 C and 1.98 V the held LO input
+  reads 48.3 mV against 50 mV (signoff/crossed.toml, doc/crossed_corners.rst).
 
 Generating the tables and curves
 --------------------------------

@@ -345,10 +345,12 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - The wake bench at 1.98 V read 1.9857 V on the largest nfet_01v8 pair at fs, -40 C, over the
        specification's 1.98 V, and 1.9752 V at ff, -40 C. VDDD sits under VDD only by the headers' drop.
      - The two crossings are kept as rows. The detector's earlier release at wake keeps VDDD from
-       overshooting before the last stage starts, which brings fs, -40 C to 1.9795 V, inside the limit by
-       0.5 mV. The regulated driver rail that gives it margin is planned.
+       overshooting before the last stage starts, which brings fs, -40 C to 1.9795 V with typical
+       passives, inside the limit by 0.5 mV, but 1.9834 V with high passives. The regulated driver rail
+       that gives it margin is planned.
      - Rows stress_nfet_crossed, stress_cascode_vds_crossed and stress_cascode_vgs_crossed at
-       fs_cold_high_supply and ff_cold_typical_passives (signoff/crossed.toml).
+       fs_cold_high_supply and ff_cold_typical_passives, and stress_nfet_crossed_high_passives, pending
+       (signoff/crossed.toml).
    * - DM5
      - medium
      - gate_driver's own row drove it with ideal pulses, so it passed where the driver failed behind the

@@ -422,6 +422,12 @@ Idle node slowed by its wiring
    extracted). The late driver edge at ss_cold then pulls quiet down only to 0.85 V and does not release
    the last stage.
 
+nfet_01v8 pair over 1.98 V at fs, -40 C, 1.98 V and high passives (open)
+   With the detector's faster bias the wake bench reads 1.9795 V at fs, -40 C, 1.98 V with typical
+   passives and 1.9834 V with high resistors and capacitors (make crossed-corners, every block extracted),
+   on the driver's second-stage nfet, which kicks about 0.1 V over VDDD while VDDD sits 0.1 to 0.15 V under
+   VDD. The row stands open until the regulated driver rail sets VDDD from the bias generator.
+
 Detector released late at wake, VDDD overshot
    With the first drawn detector the wake bench at ss_cold and 1.98 V read 2.037 V on the second driver
    stage's nfet (every block extracted, the same conditions as the crossing ss_cold_high_supply). The edge
