@@ -632,6 +632,17 @@ Model lag on VDDD started at DRV_EN
    and put the model 0.19 dB from the chain at ss_cold (model bench, extracted core). The lag was removed;
    the sag and run-header lags after SW_EN follow the tail, and the bench reads 0.081 dB there.
 
+CI over its CPU budget (open)
+   A clean-clone ``.ci/run`` of this revision, with nothing else running on 8 cores, took 2071 s of wall
+   time and 12011 CPU seconds (user and system of its children), against 7000 budgeted. Read from the run
+   folders' times, the spec check of signoff/burstamp.toml spent about 2900 s in eight wake runs, 1900 s
+   in twenty chain runs, 1800 s in the four model runs and 1650 s in four powerdown runs, and
+   signoff/crossed.toml 1130 s in its three powerdown runs and 1130 s in its three wake runs. The rows
+   added in this revision (eight chain runs for the LO input range, nolo, lo_stop and three wake runs at
+   the cold crossings) take about 2400 s of it. The wake and powerdown runs read about three times the
+   run times that the plan's CPU table was written from, so the budget misses on the existing benches
+   too. No run was moved to a make target yet.
+
 CI over its 15 minutes (open)
    With the package in every whole-macro bench, every block extracted and eight clock cycles in the
    powerdown bench, clean-clone `.ci/run` runs took 1300 and 1661 s on 8 cores against the 15 minutes planned

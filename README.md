@@ -486,6 +486,9 @@ row of the specification is met at the locked corners with every block extracted
   13.1 mW, against 10 mW. The operating-point search that addresses both is not built yet.
 - VDDPA, whose decoupling is not damped, rises about 100 mV above the board supply at 1.98 V (wake
   bench, sign-off run).
+- A whole `.ci/run` on a clean clone took 2071 s of wall time and 12011 CPU seconds on 8 cores with
+  nothing else running, over the 7000 CPU seconds budgeted. The new rows of this revision account for
+  about 2400 s of it (doc/failures.rst).
 
 Each is recorded with its attempts in doc/failures.rst, and the reviews of the plan in
 doc/design_review.rst.
