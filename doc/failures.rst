@@ -639,9 +639,9 @@ CI over its CPU budget (open)
    in twenty chain runs, 1800 s in the four model runs and 1650 s in four powerdown runs, and
    signoff/crossed.toml 1130 s in its three powerdown runs and 1130 s in its three wake runs. The rows
    added in this revision (eight chain runs for the LO input range, nolo, lo_stop and three wake runs at
-   the cold crossings) take about 2400 s of it. The wake and powerdown runs read about three times the
-   run times that the plan's CPU table was written from, so the budget misses on the existing benches
-   too. No run was moved to a make target yet.
+   the cold crossings) take about 2400 s of it. The wake and powerdown runs take about three times the
+   run times from which the CPU budget of "Burstamp architecture" (Budgets, Revision 4) was written, so
+   the budget misses on the existing benches too. No run was moved to a make target yet.
 
 CI over its 15 minutes (open)
    With the package in every whole-macro bench, every block extracted and eight clock cycles in the
