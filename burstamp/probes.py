@@ -1,9 +1,8 @@
 """Device terminals of burstamp_analog, flattened as ngspice names them.
 
 The stress figures need every terminal of every nfet_01v8 (its low-threshold flavour included) and of
-the cascodes. This module flattens the
-subcircuits below the top instance (xdut in the benches), lists the devices with their terminal nets, and
-writes the .save lines that the wake bench includes.
+the cascodes. This module flattens the subcircuits below the top instance (xdut in the benches), lists
+the devices with their terminal nets, and writes the .save lines that the wake bench includes.
 """
 
 import argparse

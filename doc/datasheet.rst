@@ -193,8 +193,8 @@ included.
    Output power and drain efficiency against supply at tt, with VDD and VDDPA moved together. The points
    come from the chain bench with every block extracted (``make datasheet-runs``, run folder
    build/datasheet/chain_supply). The line is the Verilog-A model's output power and drain efficiency
-   against supply, fitted at tt (``make model-bursts``, doc/model_supply.csv). Its output power stays
-   within 0.02 dB of the transistors, and its efficiency reads up to 0.4 points high at the low supplies,
+   against supply, fitted at tt on the previous revision (``make model-bursts``, doc/model_supply.csv,
+   not rerun on this one). On that revision its output power stayed within 0.02 dB of the transistors, and its efficiency reads up to 0.4 points high at the low supplies,
    because its pa_core runs take the gate drive recorded at 1.8 V and only scale its levels.
 
 Wake-up and power-down
@@ -251,10 +251,10 @@ model/burstamp.va (compiled by OpenVAF) models the macro's output for records to
 Its inputs are EN and VDDPA, and it gives the carrier's peak voltage at RFOUT as an envelope, with the
 sequencer's counted delays and the wake-up settling, and the DC current from VDDPA. Its parameters come
 from block runs at the corner: a short wake record, bias_gen, and pa_core alone at four supplies that
-leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.067 dB
+leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.079 dB
 at every corner (row model_agreement, sign-off run, every block extracted). ``make model-bursts`` runs 120
-bursts of 11 to 256 clock cycles on the model fitted at tt: every burst settles within 1 dB, in 85.7 to
-98.3 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
+bursts of 11 to 256 clock cycles on the model fitted at tt: on the previous revision, the last one on
+which it was run, every burst settled within 1 dB, in 85.7 to 98.3 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
 the line in the supply figure above.
 
 Device stress

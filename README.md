@@ -337,15 +337,17 @@ instead.
 
 | Corner | Model, dBm | Chain, dBm | Error, dB | Model settling, ns | Wake settling, ns |
 |---|---|---|---|---|---|
-| tt | 14.144 | 14.138 | 0.006 | 97.54 | 97.95 |
-| ss_cold | 12.090 | 12.157 | 0.067 | 119.67 | 119.67 |
-| ss_hot | 11.788 | 11.777 | 0.010 | 120.08 | 119.67 |
-| ff_hot | 14.830 | 14.838 | 0.009 | 91.80 | 90.98 |
+| tt | 14.045 | 14.037 | 0.009 | 95.90 | 95.90 |
+| ss_cold | 11.616 | 11.537 | 0.079 | 123.77 | 123.77 |
+| ss_hot | 11.385 | 11.324 | 0.062 | 119.26 | 119.26 |
+| ff_hot | 14.882 | 14.890 | 0.008 | 88.93 | 89.34 |
 
 (sign-off run, every block extracted). The fit residual is under 0.004 dB. At ss_cold the corner's own
-1.62 V lies below the fitting points, and the extrapolation costs most of the 0.07 dB. The wake settling above is
-from the model bench's own 190 ns record. Fitted at tt, the model stays within 0.02 dB of the chain from
-1.62 to 1.98 V (chain runs of `make datasheet-runs` against doc/model_supply.csv). Its efficiency reads up
+1.62 V lies below the fitting points, and the extrapolation costs most of the 0.08 dB. The wake settling
+above is from the model bench's own 190 ns record. Fitted at tt on the previous revision, the model stayed
+within 0.02 dB of the chain from 1.62 to 1.98 V (chain runs of `make datasheet-runs` against
+doc/model_supply.csv); `make model-bursts` was not rerun on this revision, so doc/model_supply.csv and
+doc/model_bursts.csv are that revision's records. Its efficiency reads up
 to 0.4 points high at the low supplies, because its core runs take the drive recorded at 1.8 V and only
 scale its levels.
 
