@@ -445,12 +445,12 @@ def fit_model(supplies, stages, wake, bias_settle, counts) -> Fit:
                list(current_residual), response, rms, tau_bias, sequencer_phase(wake.switch_on), counts)
 
 
-def model_deck(root, osdi, vdd, parameters):
+def model_deck(root, osdi, vdd, parameters, record="model.raw"):
     enable = [line for line in deck_lines(root / "benches/wake.sp") if line.lower().startswith("ven ")]
     if len(enable) != 1:
         raise ModelError("benches/wake.sp has no single EN source")
     return model_lines("burstamp amplitude model at the corner's supply", osdi, parameters,
-                       [f".param vdd = {vdd}", "vvddpa VDDPA 0 {vdd}", enable[0]], MODEL_STOP, "model.raw",
+                       [f".param vdd = {vdd}", "vvddpa VDDPA 0 {vdd}", enable[0]], MODEL_STOP, record,
                        ("v(rfout)", "v(en)", "i(vvddpa)"))
 
 
@@ -514,7 +514,10 @@ def bench():
                                         for supply in bias_supplies}),
             *cores,
             Job("model", fitted_model, ("model.raw",), MODEL_STOP, ("chain",) + tuple(job.name for job in cores),
-                finish=lambda records: read_model(records["model.raw"], vdd))]
+                finish=lambda records: read_model(records["model.raw"], vdd)),
+            # the values written in model/burstamp.va, as a user gets them
+            Job("defaults", lambda: model_deck(root, osdi, vdd, {}, "defaults.raw"), ("defaults.raw",), MODEL_STOP,
+                finish=lambda records: read_model(records["defaults.raw"], vdd))]
     runner.run(jobs)
 
     fit = state["fit"]
@@ -522,6 +525,7 @@ def bench():
     chain = runner.done["chain"]
     bias = runner.done["bias"]
     model = runner.done["model"]
+    defaults = runner.done["defaults"]
     stages = [runner.done[job.name] for job in cores]
     fitted_dbm = [dbm_of(polynomial(fit.amplitude, supply, REFERENCE_SUPPLY)) for supply in supplies]
     (folder / "model.json").write_text(json.dumps(
@@ -541,6 +545,8 @@ def bench():
     figures = {
         "pout_error_db": abs(model.pout_dbm - chain.pout_dbm),
         "model_pout_dbm": model.pout_dbm,
+        "defaults_error_db": abs(defaults.pout_dbm - chain.pout_dbm),
+        "defaults_pout_dbm": defaults.pout_dbm,
         "chain_pout_dbm": chain.pout_dbm,
         "chain_drift_db": chain.drift_db,
         "model_drain_eff_pct": 100 * 1e-3 * 10 ** (model.pout_dbm / 10) / model.drain_w,
