@@ -400,3 +400,9 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - The drive path first, then the regulated rail, then the PA-DAC, then the operating point. The CPU
        line is 7000 s.
      - CPU time printed by .ci/run.
+   * - MD1
+     - low
+     - The model with the values written in its file read 0.515 dB under the chain at tt, because no row
+       read them.
+     - The file holds the model bench's fit at tt.
+     - Row model_defaults at tt.

@@ -632,6 +632,14 @@ Model lag on VDDD started at DRV_EN
    and put the model 0.19 dB from the chain at ss_cold (model bench, extracted core). The lag was removed;
    the sag and run-header lags after SW_EN follow the tail, and the bench reads 0.081 dB there.
 
+Model file's own values not a fit
+   The model bench passes every fitted value on its own .model line, so no row read the values written in
+   model/burstamp.va, and they were still those of the first sketch (amp0 = 1.5 V, amp1 = 0.8 V/V, a
+   switch delay of 8 ns). Instantiated with them, EN raised at 1.8 V, the model settled at 13.522 dBm
+   against the chain's 14.037 dBm, 0.515 dB under (model bench at tt, `signoff sim`, every drawn block
+   extracted). The bench now also runs the model with no values passed (row model_defaults, at tt), and
+   the file holds the bench's fit at tt to four significant digits, with which that run reads 0.008 dB.
+
 CI over its CPU budget (open)
    A clean-clone ``.ci/run`` of this revision, with nothing else running on 8 cores, took 2071 s of wall
    time and 12011 CPU seconds (user and system of its children), against 7000 budgeted. Read from the run

@@ -5,31 +5,33 @@ module burstamp(EN, VDDPA, RFOUT, VSS);
     electrical EN, VDDPA, RFOUT, VSS;
     electrical rise_stamp, fall_stamp, bias, run, sag, header;
 
+    // default values from the model bench's fit at tt
+
     // sequencer
     parameter real clock_period = 15.625e-9 from (0:inf);
     parameter real clock_phase = 0.05e-9;
     parameter integer dly_bias = 3 from [1:inf);
     parameter integer dly_drv = 1 from [1:inf);
-    parameter real enable_delay = 1.5e-9 from [0:inf);
+    parameter real enable_delay = 1.560e-9 from [0:inf);
 
     // steady amplitude, carrier peak volts into 50 ohm, about the supply vref
     parameter real vref = 1.8 from (0:inf);
-    parameter real amp0 = 1.5 from [0:inf);
-    parameter real amp1 = 0.8;
-    parameter real amp2 = 0.0;
+    parameter real amp0 = 1.593 from [0:inf);
+    parameter real amp1 = 1.326;
+    parameter real amp2 = -0.3952;
 
     // drain supply current in steady state, about vref
-    parameter real idc0 = 28e-3 from [0:inf);
-    parameter real idc1 = 15e-3;
-    parameter real idc2 = 0.0;
+    parameter real idc0 = 29.45e-3 from [0:inf);
+    parameter real idc1 = 30.53e-3;
+    parameter real idc2 = -4.587e-3;
 
     // settling lags
-    parameter real tau_bias = 2e-9 from (0:inf);
-    parameter real switch_delay = 8e-9 from [0:inf);
-    parameter real tau_run = 1e-9 from (0:inf);
-    parameter real tau_sag = 3e-9 from (0:inf);
-    parameter real tau_header = 8e-9 from (0:inf);
-    parameter real sag_depth = 0.5 from [0:1];
+    parameter real tau_bias = 2.303e-9 from (0:inf);
+    parameter real switch_delay = 17.12e-9 from [0:inf);
+    parameter real tau_run = 0.4082e-9 from (0:inf);
+    parameter real tau_sag = 1.130e-9 from (0:inf);
+    parameter real tau_header = 3.859e-9 from (0:inf);
+    parameter real sag_depth = 0.1221 from [0:1];
     parameter real tau_off = 0.5e-9 from (0:inf);
 
     // time in ns on the stamp nodes, so their values stay well above the node tolerances

@@ -330,7 +330,8 @@ each corner from runs that it makes itself through the corner's netlist:
 4. the chain at the corner's own supply, which is no fitting point.
 
 It then runs the compiled model and prints model.pout_error_db, the model's steady power against the
-chain's. The drive is recorded rather than synthesised because the core bench's pulse drive missed the
+chain's. It also runs the model with no values passed, as a user instantiates it, and prints
+model.defaults_error_db (row model_defaults, at tt). The drive is recorded rather than synthesised because the core bench's pulse drive missed the
 chain by 0.5 to 2 dB at the slow corners, where the real driver's duty and edges matter. A fault in
 the drive path therefore moves both sides alike; the planted model-moving fault sits in the transformer
 instead.
