@@ -249,13 +249,126 @@ Amplitude model
 
 model/burstamp.va (compiled by OpenVAF) models the macro's output for records too long for transistors.
 Its inputs are EN and VDDPA, and it gives the carrier's peak voltage at RFOUT as an envelope, with the
-sequencer's counted delays and the wake-up settling, and the DC current from VDDPA. Its parameters come
-from block runs at the corner: a short wake record, bias_gen, and pa_core alone at four supplies that
-leave out the corner's own. Against the whole chain at the corner's own supply it reads within 0.079 dB
-at every corner (row model_agreement, sign-off run, every block extracted). ``make model-bursts`` runs 120
-bursts of 11 to 256 clock cycles on the model fitted at tt: on the previous revision, the last one on
-which it was run, every burst settled within 1 dB, in 85.7 to 98.3 ns (doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as
-the line in the supply figure above.
+sequencer's counted delays and the wake-up settling, and the DC current from VDDPA. Simulate it with Gear
+integration (``.options method=gear``), because with the trapezoidal rule its time step can collapse once
+the carrier is up and the run stalls.
+
+Its parameters come from block runs at the corner: a short wake record, bias_gen, and pa_core alone at four
+supplies that leave out the corner's own. Against the whole chain at the corner's own supply it reads
+within 0.079 dB at every corner (row model_agreement, sign-off run, every block extracted). The table
+gives the fitted values from the model bench of that run
+(build/signoff/burstamp/spec/model/CORNER/model.json). The values written in model/burstamp.va are the
+tt column, so the model instantiated with no values passed reads 0.008 dB from the chain at tt (row
+model_defaults). At every corner clock_period is 15.625 ns,
+clock_phase 0.05 ns, dly_bias 3, dly_drv 1 and vref 1.8 V, and the shut-down lag tau_off keeps its
+default of 0.5 ns. The amplitude and the current are quadratics in the supply about vref.
+
+.. list-table:: Fitted model parameters at the four corners
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Unit
+   * - enable_delay
+     - enables after their clock edge
+     - 1.560
+     - 1.865
+     - 1.740
+     - 1.503
+     - ns
+   * - amp0
+     - carrier peak at vref
+     - 1.593
+     - 1.483
+     - 1.456
+     - 1.541
+     - V
+   * - amp1
+     - first-order supply term
+     - 1.326
+     - 1.486
+     - 1.488
+     - 1.280
+     - V/V
+   * - amp2
+     - second-order supply term
+     - -0.3952
+     - -0.3254
+     - -0.4815
+     - -0.5169
+     - V/V^2
+   * - idc0
+     - VDDPA current at vref
+     - 29.45
+     - 25.06
+     - 26.62
+     - 28.40
+     - mA
+   * - idc1
+     - first-order supply term
+     - 30.53
+     - 30.96
+     - 33.85
+     - 29.04
+     - mA/V
+   * - idc2
+     - second-order supply term
+     - -4.587
+     - 0.3325
+     - -4.347
+     - -8.366
+     - mA/V^2
+   * - tau_bias
+     - bias lag after BIAS_EN
+     - 2.303
+     - 5.076
+     - 3.508
+     - 2.532
+     - ns
+   * - switch_delay
+     - SW_EN to the carrier's start
+     - 17.12
+     - 41.74
+     - 35.85
+     - 4.060
+     - ns
+   * - tau_run
+     - carrier rise
+     - 0.4082
+     - 0.4010
+     - 0.4922
+     - 0.3974
+     - ns
+   * - tau_sag
+     - VDDD sag
+     - 1.130
+     - 1.223
+     - 1.224
+     - 1.744
+     - ns
+   * - tau_header
+     - run header's recovery
+     - 3.859
+     - 2.241
+     - 4.205
+     - 3.453
+     - ns
+   * - sag_depth
+     - depth of the VDDD sag
+     - 0.1221
+     - 0.7970
+     - 0.4322
+     - 1.000
+     - none
+
+``make model-bursts`` runs 120 bursts of 11 to 256 clock cycles on the model fitted at tt: on the previous
+revision, the last one on which it was run, every burst settled within 1 dB, in 85.7 to 98.3 ns
+(doc/model_bursts.csv), and doc/model_supply.csv holds its output power against supply, drawn as the line
+in the supply figure above.
 
 Device stress
 -------------

@@ -640,6 +640,13 @@ Model file's own values not a fit
    extracted). The bench now also runs the model with no values passed (row model_defaults, at tt), and
    the file holds the bench's fit at tt to four significant digits, with which that run reads 0.008 dB.
 
+Model stalls under trapezoidal integration
+   With ngspice's default trapezoidal rule the model's time step collapses once the carrier is up. With
+   the values written in model/burstamp.va at 1.8 V, EN high from 20 to 220 ns and a 0.1 ns print step,
+   the model alone reached 120 ns after 8 s and had not reached 240 ns after 60 s, where Gear finished
+   300 ns in 0.14 s (scratch runs of the compiled model). With a 1 ns print step both rules finished. The
+   project's model decks set Gear, and the README and the datasheet tell a user's deck to do the same.
+
 CI over its CPU budget (open)
    A clean-clone ``.ci/run`` of this revision, with nothing else running on 8 cores, took 2071 s of wall
    time and 12011 CPU seconds (user and system of its children), against 7000 budgeted. Read from the run

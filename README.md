@@ -318,6 +318,8 @@ and the DC current drawn from VDDPA. The steady amplitude is a quadratic in the 
 counted delays (EN sampled on the 64 MHz clock, DLY_BIAS and DLY_DRV cycles) and the settling are built
 from ddt-based time stamps and first-order lags only, because OpenVAF compiles cross, timer, transition,
 idtmod and absdelay but gives wrong results with them.
+Simulate it with Gear integration (`.options method=gear`), because with the trapezoidal rule its time
+step can collapse once the carrier is up and the run stalls.
 
 The model bench (`model`, burstamp/model.py, a command bench of signoff/burstamp.toml) fits the model at
 each corner from runs that it makes itself through the corner's netlist:
