@@ -648,13 +648,15 @@ Model stalls under trapezoidal integration
    project's model decks set Gear, and the README and the datasheet tell a user's deck to do the same.
 
 CI over its CPU budget (open)
-   A clean-clone ``.ci/run`` of this revision, with nothing else running on 8 cores, took 2071 s of wall
-   time and 12011 CPU seconds (user and system of its children), against 7000 budgeted. Read from the run
-   folders' times, the spec check of signoff/burstamp.toml spent about 2900 s in eight wake runs, 1900 s
-   in twenty chain runs, 1800 s in the four model runs and 1650 s in four powerdown runs, and
-   signoff/crossed.toml 1130 s in its three powerdown runs and 1130 s in its three wake runs. The rows
-   added in this revision (eight chain runs for the LO input range, nolo, lo_stop and three wake runs at
-   the cold crossings) take about 2400 s of it. The wake and powerdown runs take about three times the
+   A clean-clone ``.ci/run`` of the revision that added the LO input-range, nolo and lo_stop rows, with
+   nothing else running on 8 cores, took 2071 s of wall time and 12011 CPU seconds (user and system of its
+   children), against 7000 budgeted. Read from the run folders' times, the spec check of
+   signoff/burstamp.toml spent about 2900 s in eight wake runs, 1900 s in twenty chain runs, 1800 s in the
+   four model runs and 1650 s in four powerdown runs, and signoff/crossed.toml 1130 s in its three
+   powerdown runs and 1130 s in its three wake runs. The rows added in that revision (eight chain runs for
+   the LO input range, nolo, lo_stop and three wake runs at the cold crossings) take about 2400 s of it.
+   The next revision, which adds one model run of under a second, took 1907 s and 11447 CPU seconds in
+   the same way. The wake and powerdown runs take about three times the
    run times from which the CPU budget of "Burstamp architecture" (Budgets, Revision 4) was written, so
    the budget misses on the existing benches too. No run was moved to a make target yet.
 

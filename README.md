@@ -461,12 +461,10 @@ own trip point, the held LO input at three crossings, and the wake bench's stres
 
 ### Run time
 
-The sign-off run of signoff/burstamp.toml on this revision took 2224 s of wall time and 8433 s of CPU time
-(user and system) on five cores, with `make crossed-corners` running beside it on three more, so its CPU
-time is inflated by the shared cores. Against the previous revision it adds eight chain runs for the LO
-input range, eight short nolo runs and four lo_stop runs at 1.98 V, and signoff/crossed.toml adds two wake
-runs at the cold crossings at 1.98 V. `.ci/run` prints its own wall and CPU time (user and system of every
-child process) at its end, and a whole CI run is budgeted at 7000 CPU seconds.
+In a clean-clone `.ci/run` of this revision on 8 cores, with nothing else running, the spec check of
+signoff/burstamp.toml took 1135 s and its planted faults 162 s, and the spec check of signoff/crossed.toml
+380 s. The whole run took 1907 s of wall time and 11447 s of CPU time, user and system of every child
+process, which `.ci/run` prints at its end. A whole CI run is budgeted at 7000 CPU seconds.
 
 ## Open items
 
@@ -491,9 +489,7 @@ row of the specification is met at the locked corners with every block extracted
   13.1 mW, against 10 mW. The operating-point search that addresses both is not built yet.
 - VDDPA, whose decoupling is not damped, rises about 100 mV above the board supply at 1.98 V (wake
   bench, sign-off run).
-- A whole `.ci/run` on a clean clone took 2071 s of wall time and 12011 CPU seconds on 8 cores with
-  nothing else running, over the 7000 CPU seconds budgeted. The new rows of this revision account for
-  about 2400 s of it (doc/failures.rst).
+- CI runs over its CPU budget (Run time above). doc/failures.rst splits the CPU time by bench.
 
 Each is recorded with its attempts in doc/failures.rst, and the reviews of the plan in
 doc/design_review.rst.
