@@ -259,9 +259,8 @@ within 0.079 dB at every corner (row model_agreement, sign-off run, every block 
 gives the fitted values from the model bench of that run
 (build/signoff/burstamp/spec/model/CORNER/model.json). The values written in model/burstamp.va are the
 tt column, so the model instantiated with no values passed reads 0.008 dB from the chain at tt (row
-model_defaults). At every corner clock_period is 15.625 ns,
-clock_phase 0.05 ns, dly_bias 3, dly_drv 1 and vref 1.8 V, and the shut-down lag tau_off keeps its
-default of 0.5 ns. The amplitude and the current are quadratics in the supply about vref.
+model_defaults). At every corner clock_period is 15.625 ns, clock_phase 0.05 ns, dly_bias 3, dly_drv 1
+and vref 1.8 V, and the shut-down lag tau_off keeps its default of 0.5 ns. The amplitude and the current are quadratics in the supply about vref.
 
 .. list-table:: Fitted model parameters at the four corners
    :header-rows: 1

@@ -402,7 +402,7 @@ Rows and benches are those of ``signoff/burstamp.toml`` and ``signoff/pa_core.to
      - CPU time printed by .ci/run.
    * - MD1
      - low
-     - The model with the values written in its file read 0.515 dB under the chain at tt, because no row
-       read them.
+     - The model with the values written in its file read over 0.5 dB under the chain at tt, because no
+       row read them.
      - The file holds the model bench's fit at tt.
      - Row model_defaults at tt.

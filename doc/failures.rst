@@ -638,13 +638,15 @@ Model file's own values not a fit
    switch delay of 8 ns). Instantiated with them, EN raised at 1.8 V, the model settled at 13.522 dBm
    against the chain's 14.037 dBm, 0.515 dB under (model bench at tt, `signoff sim`, every drawn block
    extracted). The bench now also runs the model with no values passed (row model_defaults, at tt), and
-   the file holds the bench's fit at tt to four significant digits, with which that run reads 0.008 dB.
+   the file holds the bench's fit at tt to four significant digits, with which that row is met (the
+   datasheet gives its figure).
 
 Model stalls under trapezoidal integration
-   With ngspice's default trapezoidal rule the model's time step collapses once the carrier is up. With
-   the values written in model/burstamp.va at 1.8 V, EN high from 20 to 220 ns and a 0.1 ns print step,
-   the model alone reached 120 ns after 8 s and had not reached 240 ns after 60 s, where Gear finished
-   300 ns in 0.14 s (scratch runs of the compiled model). With a 1 ns print step both rules finished. The
+   With ngspice's default trapezoidal rule the model's time step collapses once the carrier is up, because
+   the steps ring on the stiff time stamps. With the values written in model/burstamp.va at 1.8 V, EN
+   high from 20 to 220 ns, a 0.1 ns print step and no .spiceinit, the model alone reached 120 ns after
+   8.2 s (4.6 s under the hsa behaviour) and had not reached 240 ns after 60 s, where Gear finished 300 ns
+   in 0.14 s (scratch runs of the compiled model). With a 1 ns print step both rules finished. The
    project's model decks set Gear, and the README and the datasheet tell a user's deck to do the same.
 
 CI over its CPU budget (open)
@@ -655,10 +657,10 @@ CI over its CPU budget (open)
    four model runs and 1650 s in four powerdown runs, and signoff/crossed.toml 1130 s in its three
    powerdown runs and 1130 s in its three wake runs. The rows added in that revision (eight chain runs for
    the LO input range, nolo, lo_stop and three wake runs at the cold crossings) take about 2400 s of it.
-   The next revision, which adds one model run of under a second, took 1907 s and 11447 CPU seconds in
-   the same way. The wake and powerdown runs take about three times the
-   run times from which the CPU budget of "Burstamp architecture" (Budgets, Revision 4) was written, so
-   the budget misses on the existing benches too. No run was moved to a make target yet.
+   The next revision adds one model run of under a second, and the README (Run time) gives its CI time.
+   The wake and powerdown runs take about three times the run times from which the CPU budget of
+   "Burstamp architecture" (Budgets, Revision 4) was written, so the budget misses on the existing benches
+   too. No run was moved to a make target yet.
 
 CI over its 15 minutes (open)
    With the package in every whole-macro bench, every block extracted and eight clock cycles in the

@@ -333,10 +333,10 @@ each corner from runs that it makes itself through the corner's netlist:
 
 It then runs the compiled model and prints model.pout_error_db, the model's steady power against the
 chain's. It also runs the model with no values passed, as a user instantiates it, and prints
-model.defaults_error_db (row model_defaults, at tt). The drive is recorded rather than synthesised because the core bench's pulse drive missed the
-chain by 0.5 to 2 dB at the slow corners, where the real driver's duty and edges matter. A fault in
-the drive path therefore moves both sides alike; the planted model-moving fault sits in the transformer
-instead.
+model.defaults_error_db (row model_defaults, at tt). The drive is recorded rather than synthesised
+because the core bench's pulse drive missed the chain by 0.5 to 2 dB at the slow corners, where the real
+driver's duty and edges matter. A fault in the drive path therefore moves both sides alike; the planted
+model-moving fault sits in the transformer instead.
 
 | Corner | Model, dBm | Chain, dBm | Error, dB | Model settling, ns | Wake settling, ns |
 |---|---|---|---|---|---|
